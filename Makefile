@@ -1,0 +1,44 @@
+# LADE channel: build, benches and CI
+SHELL := /bin/bash
+SIGNOFF ?= signoff
+CONFIG := signoff/lade.toml
+OUT := build/signoff
+
+include mk/logic.mk
+
+.PHONY: all build channel test test-signoff test-rtl test-scripts pending crossings clean
+
+all: build
+
+build: cosim
+
+# Channel bench at tt, with the logic acting
+channel: build
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt | tee build/channel.log
+	@grep -E "gain_hz_per_uv|cal_code|zero_mv" build/channel.log
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# What CI runs. Each step is counted, and a step that can't run fails.
+test: build
+	@passed=0; failed=0; \
+	for step in test-signoff test-rtl test-scripts; do \
+	  if $(MAKE) --no-print-directory $$step; then passed=$$((passed+1)); else failed=$$((failed+1)); echo "FAILED: $$step"; fi; \
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	[ -z "$$CI_START" ] || echo "wall time: $$(( $$(date +%s) - CI_START )) s"; \
+	echo "$$passed passed, $$failed failed"; \
+	[ $$failed -eq 0 ]
+
+test-signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+test-rtl: rtl-test
+
+test-scripts:
+	python3 -m unittest discover -s tests/scripts -t . -v
+
+clean:
+	rm -rf build

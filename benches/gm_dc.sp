@@ -1,0 +1,106 @@
+* gm_dc: transconductance, its flatness and device headroom of lade_gm over the input range
+
+* supply and bias
+vsup vdd 0 {vdd}
+iref vdd iref {iref}
+xbias vdd 0 iref b_ota b_gm b_ifa b_ifb b_dac vth_a vth_b lade_bias
+vota b_ota 0 {vdd-0.65}
+vifa b_ifa 0 0.45
+vifb b_ifb 0 0.45
+vdac b_dac 0 0.45
+
+* inp sits on vref and inn is swept, as the preamplifier output drives it in the channel
+vinp inp 0 {vref}
+vinn inn 0 {vref}
+xgm inp inn outp outn vdd 0 b_gm lade_gm
+
+* integrator nodes held by ammeters
+vop outp 0 {vdd}
+von outn 0 {vdd}
+
+* Thermometer for U_t: a resistor with tc1 = 1e-3 at 1 mA reads 1 V plus 1 mV per kelvin above 27 C.
+itherm 0 therm 1m
+rtherm therm 0 1k tc1=1e-3
+
+.control
+op
+let vsupply = v(vdd)
+let vreference = v(inp)
+let kelvin = 300.15 + (v(therm) - 1) / 1e-3
+let ut = 8.617333e-5 * kelvin
+set vsupply = "$&vsupply"
+set vreference = "$&vreference"
+set ut = "$&ut"
+echo "temperature $&kelvin K"
+
+* res_xhigh_po can settle into a false operating point, so check the bias nodes
+let gm_nodes_ok = (v(b_gm) ge 0.2) & (v(b_gm) le 0.8) & (v(xgm.cg) ge 0.5 * vsupply) & (v(xgm.cg) le vsupply) & (v(xgm.sp) gt 0.05) & (v(xgm.sp) lt vreference)
+echo "gm_nodes_ok = $&gm_nodes_ok"
+
+let sweep_low = vreference - 0.45
+let sweep_high = vreference + 0.45
+set sweep_low = "$&sweep_low"
+set sweep_high = "$&sweep_high"
+
+* outputs at vdd - 0.5 V, then at vdd
+foreach drop 50 0
+  let held = $vsupply - $drop / 100
+  alter vop dc = $&held
+  alter von dc = $&held
+  dc vinn $sweep_low $sweep_high 0.01
+
+  * Gm = d(I(outp) - I(outn)) / d(inp - inn), sampled 10 mV apart; index 45 is zero and 5 to 85 span +/-0.4 V
+  let idiff = i(von) - i(vop)
+  let gm = -deriv(idiff)
+  let gm_zero = gm[45]
+  let gm_span = gm[5,85]
+  let flat = 100 * vecmax(abs(gm_span / gm_zero - 1))
+
+  let vds_tailp = v(xgm.sp)
+  let vds_tailn = v(xgm.sn)
+  let vds_inp = v(xgm.dp) - v(xgm.sp)
+  let vds_inn = v(xgm.dn) - v(xgm.sn)
+  let vds_casp = v(outp) - v(xgm.dp)
+  let vds_casn = v(outn) - v(xgm.dn)
+  let vds_diode = v(b_gm)
+  let vds_cgd1 = v(xgm.n_cgd) - v(xgm.n_cgm)
+  let vds_cgd2 = v(xgm.n_cgm)
+  let min_tailp = vecmin(vds_tailp[5,85])
+  let min_tailn = vecmin(vds_tailn[5,85])
+  let min_inp = vecmin(vds_inp[5,85])
+  let min_inn = vecmin(vds_inn[5,85])
+  let min_casp = vecmin(vds_casp[5,85])
+  let min_casn = vecmin(vds_casn[5,85])
+  let minima = vector(9)
+  let minima[0] = min_tailp
+  let minima[1] = min_tailn
+  let minima[2] = min_inp
+  let minima[3] = min_inn
+  let minima[4] = min_casp
+  let minima[5] = min_casn
+  let minima[6] = vecmin(vds_diode[5,85])
+  let minima[7] = vecmin(vds_cgd1[5,85])
+  let minima[8] = vecmin(vds_cgd2[5,85])
+  let vds_ut = vecmin(minima) / $ut
+  let gm_zero_us = 1e6 * gm_zero
+  set gm_{$drop} = "$&gm_zero_us"
+  set flat_{$drop} = "$&flat"
+  set vds_{$drop} = "$&vds_ut"
+  echo "at vdd - 0.$drop V: Gm $&gm_zero_us uS, flatness $&flat %, smallest V_DS $&vds_ut U_t"
+  echo "  V_DS minima (V): tails $&min_tailp $&min_tailn, pair $&min_inp $&min_inn, cascodes $&min_casp $&min_casn"
+end
+
+* Gm at the converter's lowest level; flatness and headroom, the worse of the two levels
+let gm_us = $gm_50
+let both = vector(2)
+let both[0] = $flat_50
+let both[1] = $flat_0
+let gm_flat_pct = vecmax(both)
+let both[0] = $vds_50
+let both[1] = $vds_0
+let gm_vds_min_ut = vecmin(both)
+echo "gm_us = $&gm_us"
+echo "gm_flat_pct = $&gm_flat_pct"
+echo "gm_vds_min_ut = $&gm_vds_min_ut"
+.endc
+.end

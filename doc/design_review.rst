@@ -1,0 +1,160 @@
+Design review
+=============
+
+The channel plan was reviewed before any circuit existed, by working
+concrete cases through it: normal operation, the limits of range and
+headroom, mode changes, and the budgets. A second reading of the plan and
+the specification added cases C1 to C5. Every finding below was worked by
+hand from the kit's model cards and the plan's numbers; the column on the
+right names the bench or run that now covers it, or says that none exists
+yet. Bench names are those of ``signoff/lade.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 26 33
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - R1
+     - A single pseudo-resistor with a fixed gate conducts
+       I_F·exp(ΔV/U_t). At an output 0.4 V from vref it draws tens of nA,
+       so the output collapses within 100 µs of a step and a 5 mV, 100 Hz
+       sine settles far off centre.
+     - high
+     - Bounded element: two PMOS in series, each gate referenced to its own
+       end through the replica's level shift, so the current stays near
+       I_F for either polarity.
+     - ``pr_iv`` (current reaching x over ±0.4 V, row pr_imax_ratio ≤ 20
+       at every corner); ``preamp_swing`` (row swing, and
+       swing_decay_err_pct ≤ 10 for each polarity of a ±4 mV step).
+   * - R2
+     - At 70 C a minimum p+ diffusion on x leaks about 120 fA and has
+       about 3 pS at zero bias, as much as the element. With init open the
+       output then sits at a multiple of the OTA offset, so the offset
+       calibrated with init closed is not the one in use.
+     - high
+     - C_B = 1 pF and C_A = 100 pF so I_F is about 75 fA; x carries one
+       p+ diffusion in a vref well with the area and perimeter of an
+       enclosed gate; init drives the element on, with a half-size dummy.
+       The real gate-edge leakage is not simulated, because the kit has no
+       model of it.
+     - ``init_release`` (step at the output when init opens, every corner);
+       ``preamp_ac`` at ff_hot with the drawn junction areas (row
+       highpass). The offset bench with init closed and open per seed does
+       not exist yet.
+   * - R3
+     - A keep-or-drop search reads a true count of 0.4 to 0.6 as zero in
+       its short top window and never recovers the bit.
+     - high
+     - Three-way steps of 16, 8, 4, 2 and 1 from code 32 (zero holds the
+       code), then the chosen code and its neighbour over fresh equal
+       windows.
+     - The Icarus self-check of the logic; the ``channel`` bench (logic
+       acting on the transistors). The logic bench around the model and
+       the residual row over 20 seeds do not exist yet.
+   * - R4
+     - One threshold node shared by both comparators is kicked by each
+       reset, so the two paths lock and the count difference reads zero
+       near zero input.
+     - high
+     - Separate vth_a and vth_b legs with 2 pF each, separate supply
+       returns, cascoded transconductor outputs.
+     - ``pathdrift`` at tt (codes 27 to 37 with the input shorted, rate
+       difference from pulse times, row lock_error_pct).
+   * - R5
+     - A sourcing PMOS pair at ss_cold leaves its tail 0 to 60 mV, so the
+       ±0.4 V linear range is lost on one side.
+     - high
+     - nfet_01v8_lvt pair sinking from vdd-referenced integrators,
+       NMOS-input comparators, sinking DAC units.
+     - ``gm_dc`` at every corner (rows gm_flat_pct and gm_vds_min_ut).
+   * - R6
+     - A plain .dc of the trim path has no DC path at the integrator
+       nodes, so the outputs float to a rail.
+     - medium
+     - The outputs are held by ammeter sources at vdd, vdd − 0.25 and
+       vdd − 0.5 V and the differential current is nulled per code.
+     - ``trim`` at every corner (rows trim_up, trim_down).
+   * - R7
+     - In the channel bench's short windows one count is tens of mV, so
+       calibration is decided by phase alone and a swapped pulse pair or
+       trim bus would pass.
+     - medium
+     - Start from .op with a short settle, a known 15 mV offset injected
+       at the transconductor's reference, and the zero point printed
+       after calibration from pulse times.
+     - ``channel`` (zero_mv, cal_code). The planted swap of pulse_p and
+       pulse_n has not been run yet.
+   * - R8
+     - ngspice drops res_xhigh_po's temperature coefficient, so at 70 C
+       silicon has about 10% less resistance and the trim range shrinks.
+     - medium
+     - The unit current is set by a fixed voltage across a res_xhigh_po
+       replica, so the trim voltage follows the degeneration.
+     - ``trim`` at every corner. The run with both resistors scaled by
+       0.90 has not been made yet.
+   * - R9
+     - The configuration of kind models has no DRC, LVS or extraction, so
+       a drawn preamplifier would go unjudged.
+     - high
+     - The drawn preamplifier gets its layout key and its own
+       configuration of kind analog.
+     - None yet: the preamplifier is not drawn.
+   * - R10
+     - After calibration a 20 mV electrode step moves x by 14 mV, which
+       returns only at I_F/C_B, so the channel is blind for seconds.
+     - medium
+     - Not fixed in the first release. The recovery time is to be stated
+       in the datasheet, and an overload re-initialisation is the first
+       mode to add.
+     - None yet.
+   * - C1
+     - Releasing short and init on one clock edge stores the electrode
+       voltage on C_A while the element is still on. An electrode at
+       +4 mV at release then asks for +0.8 V at the output when it swings
+       to −4 mV, which clips for seconds.
+     - high
+     - The logic opens init, waits 64 clocks, opens short, waits 64
+       clocks, then raises done.
+     - The Icarus self-check (order and waits); ``channel`` with the
+       electrode at +4 mV during calibration and −4 mV afterwards (row
+       amp_peak_v).
+   * - C2
+     - With the two devices joined at their sources, the x-side well
+       holds x and a diffusion forward-biased by about 0.2 V at 70 C,
+       whose carriers x can collect. The kit's models send junction
+       current only to the well, so no bench shows it.
+     - high
+     - The devices are joined at their drains, each gate referenced to
+       its own end, so the inner node follows the lower end.
+     - ``pr_iv`` prints the inner node's largest forward bias against
+       each well.
+   * - C3
+     - A charge released at x is judged at x, where 0.1 mV allows 10 fC.
+       That charge lands on C_B and moves the output by 10 mV, and decays
+       only in about 0.35 s.
+     - high
+     - The step is judged at the output, in a transient, with the release
+       order of the logic.
+     - ``init_release`` (row init_step_mv within ±0.2 mV).
+   * - C4
+     - Going from code 31 to 32 moves every unit to the other output, so
+       the middle step carries twice the DAC's mismatch error. At the
+       budgeted 0.5 mV the best residual can exceed 1 mV on a die whose
+       other offsets cancel.
+     - medium
+     - The DAC's mismatch is budgeted at σ ≤ 0.1 mV, and the mismatch
+       runs are to measure every code step.
+     - None yet: the offset bench with mismatch does not exist.
+   * - C5
+     - A few fF between the integrator wires lets one reset kick the
+       other path, so the paths can lock within a few kHz and hide EEG
+       near zero input.
+     - high
+     - Estimated coupling between the integrator wires and a real supply
+       impedance are in the benches.
+     - ``pathdrift`` (5 fF between the paths, bond-wire supply, rate
+       difference at codes 27 to 37).
