@@ -1,0 +1,31 @@
+`timescale 1ns / 1ps
+
+// lade_cal with the short timing of the transistor-level benches, behind one
+// input and one output vector for d_cosim.
+module lade_logic_top (
+    input  wire [3:0] ins,   // {clk, rst_n, pulse_p, pulse_n}
+    output wire [8:0] outs   // {init, short, trim[5:0], done}
+);
+
+  lade_cal #(
+      .SETTLE(64),
+      .WINDOW0(280),
+      .WINDOW1(280),
+      .WINDOW2(280),
+      .WINDOW3(280),
+      .WINDOW4(280),
+      .FINAL_WINDOW(280),
+      .INIT_WAIT(64),
+      .SHORT_WAIT(64)
+  ) calibration (
+      .clk(ins[3]),
+      .rst_n(ins[2]),
+      .pulse_p(ins[1]),
+      .pulse_n(ins[0]),
+      .init(outs[8]),
+      .short(outs[7]),
+      .trim(outs[6:1]),
+      .done(outs[0])
+  );
+
+endmodule

@@ -1,0 +1,31 @@
+# Calibration logic: co-simulation image and the Icarus self-check.
+# Run from the project root, alone (make -f mk/logic.mk TARGET) or included.
+
+logic_saved_goal := $(.DEFAULT_GOAL)
+
+LOGIC_RTL := rtl/lade_cal.sv
+LOGIC_IVERILOG := iverilog -g2012 -Wall -Wno-timescale
+LOGIC_BUILD := build/logic
+
+.PHONY: cosim rtl-test rtl-synth
+
+# d_cosim image, loaded by circuits/lade_logic.spice
+cosim: build/lade_logic.vvp
+
+build/lade_logic.vvp: benches/cosim/lade_logic_top.sv $(LOGIC_RTL)
+	@mkdir -p $(@D)
+	$(LOGIC_IVERILOG) -s lade_logic_top -o $@ $^
+
+rtl-test: $(LOGIC_BUILD)/tb_lade_cal.vvp
+	vvp -n $< > $(LOGIC_BUILD)/tb_lade_cal.log; status=$$?; cat $(LOGIC_BUILD)/tb_lade_cal.log; exit $$status
+
+$(LOGIC_BUILD)/tb_lade_cal.vvp: tests/rtl/tb_lade_cal.sv $(LOGIC_RTL)
+	@mkdir -p $(@D)
+	$(LOGIC_IVERILOG) -s tb_lade_cal -o $@ $^
+
+# generic synthesis, as a quick check that the RTL stays synthesisable
+rtl-synth: $(LOGIC_RTL)
+	@mkdir -p $(LOGIC_BUILD)
+	yosys -q -l $(LOGIC_BUILD)/synth.log -p "read_slang $(LOGIC_RTL); synth -top lade_cal; stat"
+
+.DEFAULT_GOAL := $(logic_saved_goal)
