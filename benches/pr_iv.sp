@@ -1,0 +1,28 @@
+LADE pseudo-resistor I-V, current reaching x
+
+.include preamp_env.inc
+
+* x is held at vref through an ammeter and out is swept about it. The OTA
+* output is overdriven by vout, which it can only push microamps against.
+vsig sig vref 0
+vinit init 0 0
+vshort short 0 0
+vout out vref 0
+vx vref xdut.x 0
+xdut in vref out vdd 0 iptat b_ota init short lade_preamp
+
+.control
+op
+echo "x_op_v = $&v(xdut.x)"
+dc vout -0.4 0.4 10m
+let ix = i(vx)
+let imax = vecmax(abs(ix))
+let unit = @iptat[dc] / 262144
+let ratio = imax / unit
+echo "pr_imax_ratio = $&ratio"
+let ineg = ix[0] / unit
+let ipos = ix[length(ix)-1] / unit
+echo "pr_ineg_ratio = $&ineg"
+echo "pr_ipos_ratio = $&ipos"
+.endc
+.end
