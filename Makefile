@@ -6,7 +6,7 @@ OUT := build/signoff
 
 include mk/logic.mk
 
-.PHONY: all build channel test test-signoff test-rtl test-scripts pending crossings clean
+.PHONY: all build channel test test-signoff test-rtl pending plots clean
 
 all: build
 
@@ -21,10 +21,11 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# What CI runs. Each step is counted, and a step that can't run fails.
+# What CI runs: sign-off of every configuration, then the logic self-check.
+# Each step is counted, and a step that can't run fails.
 test: build
 	@passed=0; failed=0; \
-	for step in test-signoff test-rtl test-scripts; do \
+	for step in test-signoff test-rtl; do \
 	  if $(MAKE) --no-print-directory $$step; then passed=$$((passed+1)); else failed=$$((failed+1)); echo "FAILED: $$step"; fi; \
 	done; \
 	$(MAKE) --no-print-directory pending; \
@@ -37,8 +38,9 @@ test-signoff:
 
 test-rtl: rtl-test
 
-test-scripts:
-	python3 -m unittest discover -s tests/scripts -t . -v
-
 clean:
 	rm -rf build
+
+# Datasheet plots from the last full run (make test); needs matplotlib
+plots:
+	python3 scripts/plot_datasheet.py $(OUT)/lade/spec

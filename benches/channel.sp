@@ -3,14 +3,14 @@ LADE channel with the calibration logic acting, gain and zero after calibration
 * holds the electrode at +4 mV while the logic calibrates with the input
 * shorted. After done it measures both rates at +4 mV, steps the electrode to
 * -4 mV and measures again. Rates come from pulse times, so they carry no
-* counting error. The logic runs its short build (64-clock settle, 70 us
-* windows), so done comes at about 560 us.
+* counting error. The logic runs its short build (64-clock settle, 35 us
+* windows), so done comes at about 306 us.
 
 .include ../circuits/lade_chan.spice
 .include ../circuits/lade_logic.spice
 
 .param offset=15m
-.param t_swap=680u
+.param t_swap=344u
 
 * supply through bond wires, separate returns for the two paths
 vsup vsup 0 {vdd}
@@ -43,10 +43,14 @@ crst rst_n 0 5f
 
 xchan in vref vrgm iref iptat clk rst_n pulse_p pulse_n done vdd vss vssa vssb lade_chan
 
+* distinct start levels, so the .op's balanced state is left at once
+.ic v(xchan.xcore.ia)=1.8 v(xchan.xcore.ib)=1.6
+.option method=gear
+
 .control
 save v(pulse_p) v(pulse_n) v(done) v(vref) v(xchan.init) v(xchan.short) v(xchan.xcore.amp)
 save v(xchan.d5) v(xchan.d4) v(xchan.d3) v(xchan.d2) v(xchan.d1) v(xchan.d0)
-tran 10n 800u 0 50n
+tran 5n 402u 0 5n
 
 * the logic acting
 let code = (v(xchan.d5) gt 0.9)*32 + (v(xchan.d4) gt 0.9)*16 + (v(xchan.d3) gt 0.9)*8
@@ -61,42 +65,45 @@ echo "init_off_us = $&init_off_us"
 echo "short_off_us = $&short_off_us"
 echo "done_us = $&done_us"
 let sample = 0
-while sample < 9
-  let when = 20u + sample*72u
+while sample < 8
+  let when = 20u + sample*36.7u
   meas tran code_now find code at=$&when
   let when_us = when*1e6
   echo "search code $&code_now at $&when_us us"
   let sample = sample + 1
 end
-meas tran cal_code find code at=795u
+meas tran cal_code find code at=400u
+
+* trajectory for the datasheet plot
+wrdata channel_trajectory.txt code v(xchan.xcore.amp) v(done) v(xchan.init) v(xchan.short)
 echo "cal_code = $&cal_code"
 
 * rates at +4 mV and -4 mV
-meas tran tp1 when v(pulse_p)=0.9 rise=1 td=600u
-meas tran tp2 when v(pulse_p)=0.9 rise=41 td=600u
-meas tran tn1 when v(pulse_n)=0.9 rise=1 td=600u
-meas tran tn2 when v(pulse_n)=0.9 rise=41 td=600u
-let diff_plus = 40/(tp2-tp1) - 40/(tn2-tn1)
-meas tran tp3 when v(pulse_p)=0.9 rise=1 td=720u
-meas tran tp4 when v(pulse_p)=0.9 rise=41 td=720u
-meas tran tn3 when v(pulse_n)=0.9 rise=1 td=720u
-meas tran tn4 when v(pulse_n)=0.9 rise=41 td=720u
-let diff_minus = 40/(tp4-tp3) - 40/(tn4-tn3)
+meas tran tp1 when v(pulse_p)=0.9 rise=1 td=318u
+meas tran tp2 when v(pulse_p)=0.9 rise=16 td=318u
+meas tran tn1 when v(pulse_n)=0.9 rise=1 td=318u
+meas tran tn2 when v(pulse_n)=0.9 rise=16 td=318u
+let diff_plus = 15/(tp2-tp1) - 15/(tn2-tn1)
+meas tran tp3 when v(pulse_p)=0.9 rise=1 td=375u
+meas tran tp4 when v(pulse_p)=0.9 rise=16 td=375u
+meas tran tn3 when v(pulse_n)=0.9 rise=1 td=375u
+meas tran tn4 when v(pulse_n)=0.9 rise=16 td=375u
+let diff_minus = 15/(tp4-tp3) - 15/(tn4-tn3)
 let gain_hz_per_uv = (diff_plus - diff_minus)/8000
 let zero_uv = -(diff_plus + diff_minus)/2/gain_hz_per_uv
 let zero_mv = zero_uv*100/1000
-let last_pulse_us = tp4*1e6
-if tn4 > tp4
-  let last_pulse_us = tn4*1e6
+let plus_end_us = tp2*1e6
+if tn2 > tp2
+  let plus_end_us = tn2*1e6
 end
 echo "gain_hz_per_uv = $&gain_hz_per_uv"
 echo "zero_mv = $&zero_mv"
-echo "last_window_end_us = $&last_pulse_us"
+echo "plus_window_end_us = $&plus_end_us"
 
 * output excursion after done
-meas tran amp_high max v(xchan.xcore.amp) from=600u to=795u
-meas tran amp_low min v(xchan.xcore.amp) from=600u to=795u
-meas tran vref_level avg v(vref) from=600u to=795u
+meas tran amp_high max v(xchan.xcore.amp) from=318u to=400u
+meas tran amp_low min v(xchan.xcore.amp) from=318u to=400u
+meas tran vref_level avg v(vref) from=318u to=400u
 let amp_peak_v = amp_high - vref_level
 if vref_level - amp_low > amp_peak_v
   let amp_peak_v = vref_level - amp_low

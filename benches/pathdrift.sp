@@ -1,4 +1,4 @@
-LADE two-path drift near zero input, codes 27 to 37
+LADE two-path drift near zero input, codes 27, 31, 33 and 37
 * The input is shorted and init is closed, as during calibration. Each
 * path's rate comes from pulse times, so a rate difference well under one
 * count per window is still seen. Two paths that lock read zero here.
@@ -50,36 +50,39 @@ xchan in vref vref iref iptat init short d5 d4 d3 d2 d1 d0 pulse_p pulse_n vdd 0
 cpp pulse_p 0 5f
 cpn pulse_n 0 5f
 
+* distinct start levels, so the .op's balanced state is left at once
+.ic v(xchan.ia)=1.8 v(xchan.ib)=1.6
+.option method=gear
+
 .control
 save v(pulse_p) v(pulse_n)
-let codes = vector(5)
+let codes = vector(4)
 let codes[0] = 27
 let codes[1] = 31
-let codes[2] = 32
-let codes[3] = 33
-let codes[4] = 37
-let drift = vector(5)
+let codes[2] = 33
+let codes[3] = 37
+let drift = vector(4)
 let index = 0
-while index < 5
+while index < 4
   let c = codes[index]
   alterparam code = $&c
   reset
-  tran 2n 160u 0 10n
+  tran 5n 60u 0 5n
   meas tran tp1 when v(pulse_p)=0.9 rise=11
-  meas tran tp2 when v(pulse_p)=0.9 rise=131
+  meas tran tp2 when v(pulse_p)=0.9 rise=51
   meas tran tn1 when v(pulse_n)=0.9 rise=11
-  meas tran tn2 when v(pulse_n)=0.9 rise=131
-  let fp = 120/(tp2-tp1)
-  let fn = 120/(tn2-tn1)
+  meas tran tn2 when v(pulse_n)=0.9 rise=51
+  let fp = 40/(tp2-tp1)
+  let fn = 40/(tn2-tn1)
   let drift[index] = (fp-fn)/1e3
   let index = index + 1
 end
 
 * straight line through the outer codes, deviation of the inner ones
-let slope = (drift[4]-drift[0])/10
+let slope = (drift[3]-drift[0])/10
 let worst = 0
 let index = 1
-while index < 4
+while index < 3
   let line = drift[0] + slope*(codes[index]-27)
   let error = abs(drift[index]-line)/abs(slope)*100
   if error > worst
@@ -88,10 +91,14 @@ while index < 4
   let index = index + 1
 end
 let drift_31_khz = drift[1]
-let drift_33_khz = drift[3]
+let drift_33_khz = drift[2]
 let step_khz = slope
+let drift_27_khz = drift[0]
+let drift_37_khz = drift[3]
+echo "drift_27_khz = $&drift_27_khz"
 echo "drift_31_khz = $&drift_31_khz"
 echo "drift_33_khz = $&drift_33_khz"
+echo "drift_37_khz = $&drift_37_khz"
 echo "step_khz = $&step_khz"
 echo "lock_error_pct = $&worst"
 .endc

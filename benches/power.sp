@@ -32,15 +32,20 @@ xchan in vref vref iref iptat init short d5 d4 d3 d2 d1 d0 pulse_p pulse_n vdd 0
 cpp pulse_p 0 5f
 cpn pulse_n 0 5f
 
+* The paths start from distinct integrator levels: their .op is a balanced
+* state that a large time step never leaves.
+.ic v(xchan.ia)=1.8 v(xchan.ib)=1.6
+.option method=gear
+
 .control
 save v(pulse_p) v(pulse_n) v(vsup) i(vsup)
-tran 2n 300u 0 10n
-meas tran t_start when v(pulse_p)=0.9 rise=20
-meas tran t_stop when v(pulse_p)=0.9 rise=270
+tran 5n 75u 0 5n
+meas tran t_start when v(pulse_p)=0.9 rise=10
+meas tran t_stop when v(pulse_p)=0.9 rise=60
 meas tran i_avg avg i(vsup) from=t_start to=t_stop
 meas tran v_avg avg v(vsup) from=t_start to=t_stop
 let power_uw = -i_avg*v_avg*1e6
-let rate_p_mhz = 250/(t_stop-t_start)/1e6
+let rate_p_mhz = 50/(t_stop-t_start)/1e6
 echo "power_uw = $&power_uw"
 echo "rate_p_mhz = $&rate_p_mhz"
 .endc

@@ -24,5 +24,14 @@ let ineg = ix[0] / unit
 let ipos = ix[length(ix)-1] / unit
 echo "pr_ineg_ratio = $&ineg"
 echo "pr_ipos_ratio = $&ipos"
+
+* forward bias of mid against each well. Only x's well (vref) matters to x:
+* carriers injected into the out-side well cannot reach x's diffusion.
+let fwd_x = vecmax(v(xdut.mid) - v(vref))
+let fwd_out = vecmax(v(xdut.mid) - v(out))
+let fwd_x_mv = fwd_x*1e3
+let fwd_out_mv = fwd_out*1e3
+echo "pr_fwd_x_mv = $&fwd_x_mv"
+echo "pr_fwd_out_mv = $&fwd_out_mv"
 .endc
 .end

@@ -18,5 +18,8 @@ let gain = db(v(out)/v(in))
 meas ac gain_db find gain at=10
 let corner = gain_db - 3
 meas ac fhp_hz when gain=corner cross=1
+
+* response for the datasheet plot
+wrdata preamp_ac_response.txt gain
 .endc
 .end

@@ -130,8 +130,9 @@ yet. Bench names are those of ``signoff/lade.toml``.
      - high
      - The devices are joined at their drains, each gate referenced to
        its own end, so the inner node follows the lower end.
-     - ``pr_iv`` prints the inner node's largest forward bias against
-       each well.
+     - ``pr_iv`` (row pr_forward: the largest forward bias of a diffusion
+       in x's well over the ±0.4 V sweep, at most 35 mV at every corner).
+       The leakage itself cannot be simulated with the kit's models.
    * - C3
      - A charge released at x is judged at x, where 0.1 mV allows 10 fC.
        That charge lands on C_B and moves the output by 10 mV, and decays
@@ -158,3 +159,85 @@ yet. Bench names are those of ``signoff/lade.toml``.
        impedance are in the benches.
      - ``pathdrift`` (5 fF between the paths, bond-wire supply, rate
        difference at codes 27 to 37).
+
+Review of the changes
+---------------------
+
+The changes that the first transistor cut made to the plan (the element
+joined at its drains, the release order, divider thresholds, the extra
+channel pins and the short build of the logic) were reviewed in the same
+way, from the specification, the plan and a description of the changes
+only. The findings, and what the schematic runs say about them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 26 33
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - V1
+     - Two devices in series conduct half of one, so the high-pass corner
+       would be half the plan's 0.46 Hz, and junctions on mid at 70 C
+       could pull it below 0.2 Hz.
+     - high
+     - The element and replica are sized for the pair: the replica's
+       element has W/L 30/1 against the element's 4/1, which sets f_c near
+       0.45 Hz.
+     - ``preamp_ac`` at every corner with the drawn junction areas (row
+       highpass). The extracted netlist does not exist yet.
+   * - V2
+     - If the release had to recharge the gate reservoirs through the
+       nA level shifts, the element would stay half on for hundreds of µs
+       after done.
+     - medium
+     - Only the element's gate node is pulled to vss during init. The
+       reservoir and the level shift keep their working voltage, so the
+       gate returns by charge sharing within nanoseconds.
+     - ``init_release`` (row init_step); ``startup``.
+   * - V3
+     - The residual allows only about 0.15 mV for the release step after
+       the search's own 0.85 mV, and a half-size dummy need not split the
+       charge evenly.
+     - medium
+     - Dummies sized by simulation at three corners; the fallback of
+       searching with init open stays in reserve.
+     - ``init_release`` (row init_step within ±0.2 mV at every corner).
+       The 0.15 mV share is not a row yet; the offset bench that would
+       hold it is not built.
+   * - V4
+     - With 35 µs windows one count is about 24 mV at the transconductor
+       input, so the 15 mV injected offset is 0.6 count. The search on
+       transistors is decided mostly by phase, zero_mv can land anywhere
+       within about one count, and a swapped pulse pair is not caught
+       reliably.
+     - high
+     - None in CI: windows long enough to resolve one step would take
+       about 4 ms of transistor simulation per window. The channel bench
+       shows the logic acting and measures the gain; the residual is
+       left to the offset bench on the model.
+     - ``channel`` prints zero_mv and the code trajectory; no row holds
+       zero_mv. The planted swap has not been run.
+   * - V5
+     - The offset and model benches would give tens of mV if they ran the
+       short build.
+     - medium
+     - Those benches must run the RTL's default (full) parameters against
+       the model.
+     - None yet: neither bench is built.
+   * - V6
+     - A user who ties vrgm to a quieter reference than vref loses the
+       cancellation of reference ripple, about 46 dB at the input.
+     - low
+     - vrgm is tied to vref in the product top; only the channel bench
+       drives it apart.
+     - None: a rule for the top level.
+   * - V7
+     - At ff_hot the integrators fall to about vdd - 0.56 V with the
+       comparator's delay, below the trim bench's lowest hold level of
+       vdd - 0.5 V.
+     - low
+     - Not fixed yet: a hold level of vdd - 0.6 V is to be added.
+     - ``trim`` holds vdd, vdd - 0.25 and vdd - 0.5 V only.

@@ -9,12 +9,12 @@ module lade_logic_top (
 
   lade_cal #(
       .SETTLE(64),
-      .WINDOW0(280),
-      .WINDOW1(280),
-      .WINDOW2(280),
-      .WINDOW3(280),
-      .WINDOW4(280),
-      .FINAL_WINDOW(280),
+      .WINDOW0(140),
+      .WINDOW1(140),
+      .WINDOW2(140),
+      .WINDOW3(140),
+      .WINDOW4(140),
+      .FINAL_WINDOW(140),
       .INIT_WAIT(64),
       .SHORT_WAIT(64)
   ) calibration (

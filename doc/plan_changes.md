@@ -1,0 +1,23 @@
+# Changes to the channel plan
+
+The first transistor-level cut of the channel departs from the channel plan in the points below. Each was made to fix a case found in the second reading of the plan or met in simulation. Everything not listed here is as the plan describes it.
+
+## Pseudo-resistor joined at its drains
+
+The two PMOS devices of the bounded element are joined at their drains (node mid), not at their sources. The x-side device has its source on x, its well on vref and its gate on a level shift that the replica references to vref. The out-side device has its source on out, its well on out and its gate on a level shift referenced to out itself, with no separate buffer (the shift draws about 2 nA from out, which the OTA supplies). The inner node then sits within about U_t of the lower end, so no diffusion in x's well is forward-biased by more than about U_t. Each gate line carries a 1 pF reservoir to its own reference. A dummy of about half size sits on x and another on mid, each with its gate driven opposite to its device's gate.
+
+## Release order
+
+init holds both element gates at vss. At the end of calibration the logic drops init, waits 64 clocks, drops short, waits 64 clocks and then raises done. Inside the preamplifier the x-side gate follows init alone, while the out-side gate is released only once short is released too, so the charge that the x side leaves on mid drains into out, which the OTA holds.
+
+## Converter thresholds
+
+vth_a and vth_b are each a res_xhigh_po divider from vdd with its own 2 pF decoupling to vdd, instead of a mirrored current into a resistor. They sit at vdd - 0.500 V at tt, vdd - 0.458 V at ss_cold and vdd - 0.541 V at ff_hot.
+
+## Channel pins
+
+lade_chan has three pins beyond the plan's interface. vrgm is the transconductor's reference input, tied to vref in use, which the channel bench drives 15 mV above vref to inject a known offset. vssa and vssb are the two converter paths' own supply returns, which the benches connect through their own bond-wire inductance.
+
+## Transistor-level short build of the logic
+
+The channel bench runs the calibration logic with a 64-clock settle and seven windows of 140 clocks (35 us), where the plan's short build had windows of about 70 us. The full calibration of the plan (2048-clock settle, windows of 0.1 to 1.0 ms and two of 3 ms) is the default of the RTL and runs only in the logic's Icarus self-check.
