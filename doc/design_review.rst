@@ -85,17 +85,20 @@ yet. Bench names are those of ``signoff/lade.toml``.
      - medium
      - Start from .op with a short settle, a known 15 mV offset injected
        at the transconductor's reference, and the zero point printed
-       after calibration from pulse times.
-     - ``channel`` (zero_mv, cal_code). The planted swap of pulse_p and
-       pulse_n has not been run yet.
+       after calibration from pulse times. The windows are 35 µs, not
+       70 µs, to keep the bench near half an hour of CPU (see V4).
+     - ``channel`` (zero_mv, cal_code and the code after each window in
+       its log). The planted swap of pulse_p and pulse_n has not been run
+       yet.
    * - R8
      - ngspice drops res_xhigh_po's temperature coefficient, so at 70 C
        silicon has about 10% less resistance and the trim range shrinks.
      - medium
      - The unit current is set by a fixed voltage across a res_xhigh_po
        replica, so the trim voltage follows the degeneration.
-     - ``trim`` at every corner. The run with both resistors scaled by
-       0.90 has not been made yet.
+     - ``trim`` at every corner. One run outside CI, in a plain ngspice
+       deck at ff_hot with both resistors scaled by 0.90, gave 27.80 mV
+       against 28.30 mV unscaled; it is not a make target yet.
    * - R9
      - The configuration of kind models has no DRC, LVS or extraction, so
        a drawn preamplifier would go unjudged.
