@@ -3,14 +3,14 @@ LADE channel with the calibration logic acting, gain and zero after calibration
 * holds the electrode at +4 mV while the logic calibrates with the input
 * shorted. After done it measures both rates at +4 mV, steps the electrode to
 * -4 mV and measures again. Rates come from pulse times, so they carry no
-* counting error. The logic runs its short build (64-clock settle, 35 us
-* windows), so done comes at about 306 us.
+* counting error. The logic runs its short build (64-clock settle, 17.5 us
+* windows), so done comes at about 185 us.
 
 .include ../circuits/lade_chan.spice
 .include ../circuits/lade_logic.spice
 
 .param offset=15m
-.param t_swap=344u
+.param t_swap=216u
 
 * supply through bond wires, separate returns for the two paths
 vsup vsup 0 {vdd}
@@ -50,7 +50,7 @@ xchan in vref vrgm iref iptat clk rst_n pulse_p pulse_n done vdd vss vssa vssb l
 .control
 save v(pulse_p) v(pulse_n) v(done) v(vref) v(xchan.init) v(xchan.short) v(xchan.xcore.amp)
 save v(xchan.d5) v(xchan.d4) v(xchan.d3) v(xchan.d2) v(xchan.d1) v(xchan.d0)
-tran 5n 402u 0 5n
+tran 5n 260u 0 5n
 
 * the logic acting
 let code = (v(xchan.d5) gt 0.9)*32 + (v(xchan.d4) gt 0.9)*16 + (v(xchan.d3) gt 0.9)*8
@@ -66,29 +66,29 @@ echo "short_off_us = $&short_off_us"
 echo "done_us = $&done_us"
 let sample = 0
 while sample < 8
-  let when = 20u + sample*36.7u
+  let when = 20u + sample*19.2u
   meas tran code_now find code at=$&when
   let when_us = when*1e6
   echo "search code $&code_now at $&when_us us"
   let sample = sample + 1
 end
-meas tran cal_code find code at=400u
+meas tran cal_code find code at=258u
 
 * trajectory for the datasheet plot
 wrdata channel_trajectory.txt code v(xchan.xcore.amp) v(done) v(xchan.init) v(xchan.short)
 echo "cal_code = $&cal_code"
 
 * rates at +4 mV and -4 mV
-meas tran tp1 when v(pulse_p)=0.9 rise=1 td=318u
-meas tran tp2 when v(pulse_p)=0.9 rise=16 td=318u
-meas tran tn1 when v(pulse_n)=0.9 rise=1 td=318u
-meas tran tn2 when v(pulse_n)=0.9 rise=16 td=318u
-let diff_plus = 15/(tp2-tp1) - 15/(tn2-tn1)
-meas tran tp3 when v(pulse_p)=0.9 rise=1 td=375u
-meas tran tp4 when v(pulse_p)=0.9 rise=16 td=375u
-meas tran tn3 when v(pulse_n)=0.9 rise=1 td=375u
-meas tran tn4 when v(pulse_n)=0.9 rise=16 td=375u
-let diff_minus = 15/(tp4-tp3) - 15/(tn4-tn3)
+meas tran tp1 when v(pulse_p)=0.9 rise=1 td=197u
+meas tran tp2 when v(pulse_p)=0.9 rise=11 td=197u
+meas tran tn1 when v(pulse_n)=0.9 rise=1 td=197u
+meas tran tn2 when v(pulse_n)=0.9 rise=11 td=197u
+let diff_plus = 10/(tp2-tp1) - 10/(tn2-tn1)
+meas tran tp3 when v(pulse_p)=0.9 rise=1 td=242u
+meas tran tp4 when v(pulse_p)=0.9 rise=11 td=242u
+meas tran tn3 when v(pulse_n)=0.9 rise=1 td=242u
+meas tran tn4 when v(pulse_n)=0.9 rise=11 td=242u
+let diff_minus = 10/(tp4-tp3) - 10/(tn4-tn3)
 let gain_hz_per_uv = (diff_plus - diff_minus)/8000
 let zero_uv = -(diff_plus + diff_minus)/2/gain_hz_per_uv
 let zero_mv = zero_uv*100/1000
@@ -101,9 +101,9 @@ echo "zero_mv = $&zero_mv"
 echo "plus_window_end_us = $&plus_end_us"
 
 * output excursion after done
-meas tran amp_high max v(xchan.xcore.amp) from=318u to=400u
-meas tran amp_low min v(xchan.xcore.amp) from=318u to=400u
-meas tran vref_level avg v(vref) from=318u to=400u
+meas tran amp_high max v(xchan.xcore.amp) from=197u to=258u
+meas tran amp_low min v(xchan.xcore.amp) from=197u to=258u
+meas tran vref_level avg v(vref) from=197u to=258u
 let amp_peak_v = amp_high - vref_level
 if vref_level - amp_low > amp_peak_v
   let amp_peak_v = vref_level - amp_low

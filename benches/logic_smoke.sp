@@ -57,16 +57,16 @@ cdone done 0 10f
 .control
 set num_threads=1
 save v(done) v(init) v(short) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(pulse_p) v(pulse_n)
-tran 2n 360u 0 5n
+tran 2n 230u 0 5n
 meas tran done_at when v(done)=0.9 rise=1
 meas tran init_at when v(init)=0.9 fall=1
 meas tran short_at when v(short)=0.9 fall=1
-meas tran b5 find v(d5) at=355u
-meas tran b4 find v(d4) at=355u
-meas tran b3 find v(d3) at=355u
-meas tran b2 find v(d2) at=355u
-meas tran b1 find v(d1) at=355u
-meas tran b0 find v(d0) at=355u
+meas tran b5 find v(d5) at=225u
+meas tran b4 find v(d4) at=225u
+meas tran b3 find v(d3) at=225u
+meas tran b2 find v(d2) at=225u
+meas tran b1 find v(d1) at=225u
+meas tran b0 find v(d0) at=225u
 let cal_code = 32*(b5 gt 0.9) + 16*(b4 gt 0.9) + 8*(b3 gt 0.9) + 4*(b2 gt 0.9) + 2*(b1 gt 0.9) + (b0 gt 0.9)
 let done_us = (done_at - 2u)*1e6
 let init_to_short_us = (short_at - init_at)*1e6

@@ -85,8 +85,8 @@ yet. Bench names are those of ``signoff/lade.toml``.
      - medium
      - Start from .op with a short settle, a known 15 mV offset injected
        at the transconductor's reference, and the zero point printed
-       after calibration from pulse times. The windows are 35 µs, not
-       70 µs, to keep the bench near half an hour of CPU (see V4).
+       after calibration from pulse times. The windows are 17.5 µs, not
+       70 µs, to keep the bench under an hour of CPU (see V4).
      - ``channel`` (zero_mv, cal_code and the code after each window in
        its log). The planted swap of pulse_p and pulse_n has not been run
        yet.
@@ -211,8 +211,9 @@ only. The findings, and what the schematic runs say about them:
        The 0.15 mV share is not a row yet; the offset bench that would
        hold it is not built.
    * - V4
-     - With 35 µs windows one count is about 24 mV at the transconductor
-       input, so the 15 mV injected offset is 0.6 count. The search on
+     - With short windows one count is tens of mV at the transconductor
+       input (24 mV at 35 µs, 48 mV at the 17.5 µs finally used), so the
+       15 mV injected offset is well under one count. The search on
        transistors is decided mostly by phase, zero_mv can land anywhere
        within about one count, and a swapped pulse pair is not caught
        reliably.

@@ -9,12 +9,12 @@ module lade_logic_top (
 
   lade_cal #(
       .SETTLE(64),
-      .WINDOW0(140),
-      .WINDOW1(140),
-      .WINDOW2(140),
-      .WINDOW3(140),
-      .WINDOW4(140),
-      .FINAL_WINDOW(140),
+      .WINDOW0(70),
+      .WINDOW1(70),
+      .WINDOW2(70),
+      .WINDOW3(70),
+      .WINDOW4(70),
+      .FINAL_WINDOW(70),
       .INIT_WAIT(64),
       .SHORT_WAIT(64)
   ) calibration (
