@@ -20,4 +20,4 @@ lade_chan has three pins beyond the plan's interface. vrgm is the transconductor
 
 ## Transistor-level short build of the logic
 
-The channel bench runs the calibration logic with a 64-clock settle and seven windows of 70 clocks (17.5 us), where the plan's short build had windows of about 70 us, because the channel bench costs about 9 s of CPU per simulated microsecond at tt. The full calibration of the plan (2048-clock settle, windows of 0.1 to 1.0 ms and two of 3 ms) is the default of the RTL and runs only in the logic's Icarus self-check.
+The channel bench runs the calibration logic with a 64-clock settle and seven windows of 70 clocks (17.5 us), where the plan's short build had windows of about 70 us, because the channel bench costs about 9 s of CPU per simulated microsecond at tt. The full calibration of the plan (2048-clock settle, windows of 0.1 to 1.0 ms and two of 3 ms) is the RTL's default. The logic's Icarus self-check runs the same sequence with windows a quarter of that length (100 to 1000 clocks, 3000 for the final pair) and a 16-clock settle. The model and offset benches, when built, must run the default parameters against the model.
