@@ -9,6 +9,12 @@ hand from the kit's model cards and the plan's numbers; the column on the
 right names the bench or run that now covers it, or says that none exists
 yet. Bench names are those of ``signoff/lade.toml``.
 
+The ``channel`` bench is named below as the covering run for R3, R7, C1
+and V4. In the CI run of 2026-12-20 it did not finish within its
+90-minute limit at any corner, so those findings have no figure from it
+yet. ``pathdrift`` gave its figure in a single-bench run at tt on the same
+day and ran out of its time limit in that CI run.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 7 26 33

@@ -55,10 +55,13 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec", type=pathlib.Path, help="the spec folder of a signoff run")
     parser.add_argument("--out", type=pathlib.Path, default=pathlib.Path("doc/plots"))
+    parser.add_argument("plots", nargs="*", choices=("preamp", "channel"), default=["preamp", "channel"])
     arguments = parser.parse_args()
     arguments.out.mkdir(parents=True, exist_ok=True)
-    preamp_response(arguments.spec, arguments.out)
-    channel_trajectory(arguments.spec, arguments.out)
+    if "preamp" in arguments.plots:
+        preamp_response(arguments.spec, arguments.out)
+    if "channel" in arguments.plots:
+        channel_trajectory(arguments.spec, arguments.out)
 
 
 if __name__ == "__main__":

@@ -25,7 +25,55 @@ A positive input lowers the preamplifier output, which raises the current sunk f
 
 ## Performance
 
-RESULTS_TABLE
+The table is spec/table.md of the CI run of 2026-12-20 (`bash .ci/run` in a clean clone with an empty HOME, 8 cores, 91 minutes of wall time), copied unchanged. Every figure comes from the schematics at the corners tt, ss_cold and ff_hot. Nothing is drawn yet, so the rows marked (extracted) were simulated on the schematic, and the model is not built. A row marked not measured or missed is listed with its reason in signoff/pending. The channel bench, which holds every block as transistors with the logic acting, did not finish within its 90-minute limit in that run, so the conversion-gain rows have no figure yet.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Preamplifier gain at 10 Hz (extracted) | at least 39, at most 41 | 39.916 | dB | ss_cold | 39.916 | 39.945 | met on the schematic |
+| Preamplifier high-pass corner (extracted) | at least 0.2, at most 1 | 0.3048 | Hz | ss_cold | 0.3048 | 0.52735 | met on the schematic |
+| Input-referred noise, 1 to 200 Hz, estimated from .noise (extracted) | at most 8 | 2.5624 | uVrms | ss_cold | 2.54 | 2.5624 | met on the schematic |
+| Input-referred supply rejection at 50 Hz | at least 60 | 81.148 | dB | ss_cold | 81.148 | 85.209 | met on the schematic |
+| Trim range above zero, referred to the transconductor input | at least 20 | 25.795 | mV | ss_cold | 25.795 | 28.204 | met on the schematic |
+| Trim range below zero, referred to the transconductor input | at least 20 | 25.789 | mV | ss_cold | 25.789 | 28.203 | met on the schematic |
+| Residual offset after calibration, referred to the transconductor input (model, transistor mismatch) | at most 1 |  | mV |  |  |  | not measured |
+| Supply power | at most 30 | 16.577 | uW | tt | 16.577 | 16.577 | met on the schematic |
+| Offset before trim, referred to the transconductor input (transistor mismatch) | no limit |  | mV |  |  |  | not measured (stretch) |
+| Calibration time (model) | at most 10 |  | ms |  |  |  | not measured (stretch) |
+| Conversion nonlinearity over the 4 mV input range, share of full scale (model) | at most 0.25 |  | % |  |  |  | not measured (stretch) |
+| Preamplifier output swing about its quiescent level | at least 0.4 | 0.48608 | V | tt | 0.48608 | 0.48616 | met on the schematic |
+| Preamplifier loop phase margin, amplifying | at least 60 | 97.469 | deg | ff_hot | 97.469 | 99.608 | met on the schematic |
+| Preamplifier loop phase margin, initialisation switch closed | at least 45 | 94.95 | deg | ss_cold | 94.95 | 98.904 | met on the schematic |
+| Settling of bias and preamplifier after the supply ramp | at most 500 | 242.81 | us | ss_cold | 227.07 | 242.81 | met on the schematic |
+| Conversion gain, count-difference rate per input microvolt, typical | at least 90, at most 150 |  | Hz/uV |  |  |  | not measured |
+| Conversion gain, count-difference rate per input microvolt | at least 60, at most 200 |  | Hz/uV |  |  |  | not measured |
+| Model against transistors, count-difference rate over the input range, share of full scale | at most 3 |  | % |  |  |  | not measured |
+| Self-checking bench of the calibration logic around the model: failed cases | at most 0 |  |  |  |  |  | not measured |
+| Self-checking bench of the calibration logic: cases run | at least 8 |  |  |  |  |  | not measured |
+| Outputs unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Routing violations in the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack at the slow and fast Liberty corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack at the slow and fast Liberty corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Pseudo-resistor current reaching x over out - x of -0.4 to +0.4 V, as a multiple of iptat/262144 | at most 20 | 3.2218 |  | ff_hot | 2.5142 | 3.2218 | met on the schematic |
+| Output 10 ms after a 4 mV input step, worst polarity, against a linear decay at iptat/262144 into C_B, as a share of the output step | at most 10 | 0.6789 | % | ff_hot | 0.28645 | 0.6789 | met on the schematic |
+| Output 10 ms after init opens against just before, with short released 16 us after init | at least -0.2, at most 0.2 | 0.0765 | mV | tt | -0.0263 | 0.0765 | met on the schematic |
+| Largest forward bias of a diffusion in x's well over the element's +/-0.4 V sweep (about U_t or less) | at most 35 | 26.194 | mV | ff_hot | 22.487 | 26.194 | met on the schematic |
+| Trim range straddles zero: codes 0 and 63 null at opposite input polarities | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Trim bench bias nodes inside the rails (no false operating point of the poly resistors) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Transconductance within 1% of its value at zero over +/-0.4 V at the swept input, outputs at vdd and vdd - 0.5 V | at most 1 | 16.621 | % | ss_cold | 1.1919 | 16.621 | missed on the schematic |
+| Smallest V_DS of any transconductor device over +/-0.4 V, in U_t at the corner's temperature | at least 4 | 4.332 |  | ff_hot | 4.332 | 5.0987 | met on the schematic |
+| Transconductor bench bias nodes inside the rails (no false operating point of the poly resistors) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Converter path firing rate at 0.5 uA sink | at least 0.8, at most 1.1 | 0.86225 | MHz | ss_cold | 0.86225 | 0.93777 | met on the schematic |
+| Converter path supply current with its bias leg, at 0.5 uA sink, averaged over whole periods | at most 1.25 | 0.89852 | uA | tt | 0.89852 | 0.89852 | met on the schematic |
+| Calibration logic in ngspice with pulse_p faster than pulse_n: kept trim code | at least 0, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Calibration logic in ngspice, short build: time from reset release to done | at least 150, at most 220 | 184.36 | us | tt | 184.36 | 184.36 | met on the schematic |
+| Two-path rate difference near zero input: worst deviation of codes 31 to 33 from the line through codes 27 and 37, share of one code step | at most 10 |  | % |  |  |  | not measured |
+| Preamplifier output excursion after calibration, electrode at +4 mV at release then -4 mV | at most 0.45 |  | V |  |  |  | not measured |
+| Short-build calibration finished before the measurement windows of the channel bench | at most 192 |  | us |  |  |  | not measured |
+| First measurement window of the channel bench closed before the electrode step | at most 215 |  | us |  |  |  | not measured |
+
+![Preamplifier gain at tt](plots/preamp_ac.png)
+
+The plot is drawn by scripts/plot_datasheet.py (`make plots`) from the data that the preamp_ac bench wrote at tt in the CI run named above. It shows the closed-loop response from in to out, 39.95 dB in band with the high-pass corner at 0.41 Hz.
 
 ## What the simulations do not contain
 
