@@ -14,7 +14,7 @@ LADE amplifies an AC-coupled electrode signal of up to ±4 mV by 100, converts i
 | iref | input | 500 nA into the pin | reference current of the mirror tree |
 | iptat | input | 20 nA at 300.15 K into the pin, proportional to absolute temperature | bias of the pseudo-resistor's replica |
 | clk, rst_n | input | CMOS, 4 MHz | clock and reset of the calibration logic |
-| pulse_p, pulse_n | output | CMOS, one short pulse per firing | about 0.87 MHz each at zero input and trim code 32 (power bench, tt) |
+| pulse_p, pulse_n | output | CMOS, one short pulse per firing | about 0.87 MHz each at zero input and trim code 32 (power bench at tt, CI run of 2026-12-20) |
 | done | output | CMOS | calibration finished |
 
 ## Operation
