@@ -14,7 +14,7 @@ build: cosim
 
 # Channel bench at tt, with the logic acting
 channel: build
-	$(SIGNOFF) sim $(CONFIG) channel --corner tt | tee build/channel.log
+	set -o pipefail; $(SIGNOFF) sim $(CONFIG) channel --corner tt | tee build/channel.log
 	@grep -E "gain_hz_per_uv|cal_code|zero_mv" build/channel.log
 
 pending:

@@ -75,6 +75,8 @@ make test       # what CI runs: signoff run on signoff/lade.toml, the logic self
 make channel    # the channel bench at tt: conversion gain and the code the logic chose
 ```
 
+The channel bench holds every block as transistors with the logic running in Icarus through d_cosim. It needs more than its 90-minute limit of CPU per corner at present, so `make channel` ends without figures and the conversion-gain rows stand in signoff/pending.
+
 `bash .ci/run` installs what the project needs and then runs `make test`.
 
 ## Sign-off
