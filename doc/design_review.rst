@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel plan was reviewed before any circuit existed, by working
+The channel plan was taken apart before any circuit existed, by working
 concrete cases through it: normal operation, the limits of range and
 headroom, mode changes, and the budgets. A second reading of the plan and
 the specification added cases C1 to C5. Every finding below was worked by
@@ -174,9 +174,13 @@ Review of the changes
 
 The changes that the first transistor cut made to the plan (the element
 joined at its drains, the release order, divider thresholds, the extra
-channel pins and the short build of the logic) were reviewed in the same
-way, from the specification, the plan and a description of the changes
-only. The findings, and what the schematic runs say about them:
+channel pins and the short build of the logic) were worked through in
+the same way, from the specification, the plan and a description of the
+changes only, by hand and without simulation. That reading did not check
+the element's on-resistance at ss and 0 C in init mode, the exact split
+of the release charge, comparator kickback on the divider thresholds,
+ground bounce on vssa and vssb, or the CPU time of the short build. The
+findings, and what the schematic runs say about them:
 
 .. list-table::
    :header-rows: 1
