@@ -71,7 +71,7 @@ The table is spec/table.md of the CI run of 2026-12-20 (`bash .ci/run` in a clea
 ## Use
 
 ```
-make test       # what CI runs: signoff run on signoff/lade.toml, the logic self-check, the script tests
+make test       # what CI runs: signoff run on signoff/lade.toml, then the logic's Icarus self-check
 make channel    # the channel bench at tt: conversion gain and the code the logic chose
 ```
 
@@ -83,4 +83,4 @@ The channel bench holds every block as transistors with the logic running in Ica
 
 The project needs the `signoff` command on the PATH, with ngspice, Icarus Verilog, Yosys and the sky130A PDK under `PDK_ROOT`. `signoff run signoff/lade.toml` runs every bench at the three corners of the specification and holds each figure to its row. Only a run whose last line is `SIGNOFF PASS` is signed off. While items stand in `signoff/pending` the run ends `SIGNOFF OPEN`, and those items are what is not met or not built yet.
 
-Further reading: doc/datasheet.md (figures by corner), doc/design_review.rst (faults found in the plan and what covers them), doc/failures/ (design failures met and their fixes).
+Further reading: doc/datasheet.md (figures by corner), doc/plan_changes.md (where the circuits depart from the original plan), doc/design_review.rst (faults found in the plan and what covers them), doc/failures/ (design failures met and their fixes).
