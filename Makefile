@@ -15,7 +15,8 @@ build: cosim
 # Channel bench at tt, with the logic acting
 channel: build
 	set -o pipefail; $(SIGNOFF) sim $(CONFIG) channel --corner tt | tee build/channel.log
-	@grep -E "gain_hz_per_uv|cal_code|zero_mv" build/channel.log
+	@grep -E "^code " build/signoff/lade.sim.channel/spec/channel/tt/run.log
+	@grep -E "gain_hz_per_uv|cal_code|zero_gm_mv" build/channel.log
 
 pending:
 	@echo "== signoff/pending"

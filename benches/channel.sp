@@ -1,40 +1,50 @@
-LADE channel with the calibration logic acting, gain and zero after calibration
-* The bench puts a known 15 mV offset on the transconductor's reference and
-* holds the electrode at +4 mV while the logic calibrates with the input
-* shorted. After done it measures both rates at +4 mV, steps the electrode to
-* -4 mV and measures again. Rates come from pulse times, so they carry no
-* counting error. The logic runs its short build (64-clock settle, 17.5 us
-* windows), so done comes at about 185 us.
+LADE channel with the calibration logic acting, conversion gain after calibration
+* While the logic calibrates, the electrode rests at vref and the bench holds
+* the transconductor's reference 0.3 V low, far outside the trim range, so the
+* search must walk the code up to 63. A swapped pulse pair or a reversed trim
+* bus walks it to 0 instead. The offset is removed after done, and the rates
+* are read from pulse periods at 0 mV, +4 mV and -4 mV, each level held 30 us
+* (11 us at 0 mV) with the periods of its last 8 us. The logic runs its build
+* with an 8 us settle, 5 us windows and 8 us release waits, so done comes at
+* about 75 us.
 
 .include ../circuits/lade_chan.spice
 .include ../circuits/lade_logic.spice
 
-.param offset=15m
-.param t_swap=216u
+* logic build with 5 us windows
+.model logic_core d_cosim simulation="ivlng" sim_args=["$ROOT/build/lade_logic_chan.vvp"]
 
-* supply through bond wires, separate returns for the two paths
+.param offset=-0.3
+.param t_free=80u
+.param t_plus=91u
+.param t_minus=121u
+
+* resistive supply and separate returns for the two paths
+* Bond-wire inductance made this bench several times slower. It is the
+* question of pathdrift alone.
 vsup vsup 0 {vdd}
-rsup vsup vsl 0.5
-lsup vsl vdd 3n
+rsup vsup vdd 0.5
 csoc vdd 0 200p
-lreta vssa 0 3n
-lretb vssb 0 3n
-lret vss 0 1n
+rreta vssa 0 0.3
+rretb vssb 0 0.3
+rret vss 0 0.1
 
 * references and bias currents
 vref vrs 0 {vref}
 rref vrs vref 1k
-vrg nrg 0 {vref+offset}
+vrg nrg 0 pwl(0 {vref+offset} {t_free} {vref+offset} {t_free+1u} {vref})
 rrg nrg vrgm 1k
 iref vdd iref {iref}
 iptat vdd iptat {iptat}
 
-* electrode: +4 mV through calibration and the first window, then -4 mV
-vel nel 0 pwl(0 {vref+4m} {t_swap} {vref+4m} {t_swap+1u} {vref-4m})
+* electrode: at rest through calibration, then +4 mV and -4 mV
+vel nel 0 pwl(0 {vref} {t_plus} {vref} {t_plus+1u} {vref+4m} {t_minus} {vref+4m} {t_minus+1u} {vref-4m})
 rel nel in 10k
 
 * clock and reset through a source resistance, into the logic's input load
-vclk nclk 0 pulse(0 {vdd} 100n 2n 2n 123n 250n)
+* The clock stops after 315 periods (78.7 us), once the logic has gated its own
+* clock after done, because each clock edge costs the transient time steps.
+vclk nclk 0 pulse(0 {vdd} 100n 2n 2n 123n 250n 315)
 rclk nclk clk 200
 cclk clk 0 5f
 vrst nrst 0 pwl(0 0 1u 0 1.002u {vdd})
@@ -44,13 +54,16 @@ crst rst_n 0 5f
 xchan in vref vrgm iref iptat clk rst_n pulse_p pulse_n done vdd vss vssa vssb lade_chan
 
 * distinct start levels, so the .op's balanced state is left at once
-.ic v(xchan.xcore.ia)=1.8 v(xchan.xcore.ib)=1.6
+.ic v(xchan.xcore.ia)={vdd-0.02} v(xchan.xcore.ib)={vdd-0.2}
 .option method=gear
+
+* KLU solves this netlist about a fifth faster than the default solver.
+.option klu
 
 .control
 save v(pulse_p) v(pulse_n) v(done) v(vref) v(xchan.init) v(xchan.short) v(xchan.xcore.amp)
 save v(xchan.d5) v(xchan.d4) v(xchan.d3) v(xchan.d2) v(xchan.d1) v(xchan.d0)
-tran 5n 260u 0 5n
+tran 5n 152.5u 0 5n
 
 * the logic acting
 let code = (v(xchan.d5) gt 0.9)*32 + (v(xchan.d4) gt 0.9)*16 + (v(xchan.d3) gt 0.9)*8
@@ -64,46 +77,72 @@ let done_us = done_rise*1e6
 echo "init_off_us = $&init_off_us"
 echo "short_off_us = $&short_off_us"
 echo "done_us = $&done_us"
-let sample = 0
-while sample < 8
-  let when = 20u + sample*19.2u
+
+* code after every window, read every 0.5 us until done
+let last_code = 32
+let when = 2u
+while when < done_rise
   meas tran code_now find code at=$&when
-  let when_us = when*1e6
-  echo "search code $&code_now at $&when_us us"
-  let sample = sample + 1
+  if code_now ne last_code
+    let when_us = when*1e6
+    echo "code $&code_now from $&when_us us"
+    let last_code = code_now
+  end
+  let when = when + 0.5u
 end
-meas tran cal_code find code at=258u
+meas tran cal_code find code at=149u
+echo "cal_code = $&cal_code"
 
 * trajectory for the datasheet plot
 wrdata channel_trajectory.txt code v(xchan.xcore.amp) v(done) v(xchan.init) v(xchan.short)
-echo "cal_code = $&cal_code"
 
-* rates at +4 mV and -4 mV
-meas tran tp1 when v(pulse_p)=0.9 rise=1 td=197u
-meas tran tp2 when v(pulse_p)=0.9 rise=11 td=197u
-meas tran tn1 when v(pulse_n)=0.9 rise=1 td=197u
-meas tran tn2 when v(pulse_n)=0.9 rise=11 td=197u
-let diff_plus = 10/(tp2-tp1) - 10/(tn2-tn1)
-meas tran tp3 when v(pulse_p)=0.9 rise=1 td=242u
-meas tran tp4 when v(pulse_p)=0.9 rise=11 td=242u
-meas tran tn3 when v(pulse_n)=0.9 rise=1 td=242u
-meas tran tn4 when v(pulse_n)=0.9 rise=11 td=242u
-let diff_minus = 10/(tp4-tp3) - 10/(tn4-tn3)
-let gain_hz_per_uv = (diff_plus - diff_minus)/8000
-let zero_uv = -(diff_plus + diff_minus)/2/gain_hz_per_uv
-let zero_mv = zero_uv*100/1000
-let plus_end_us = tp2*1e6
-if tn2 > tp2
-  let plus_end_us = tn2*1e6
+* rates from whole pulse periods in the last 8 us of each level
+let level_end = vector(3)
+let level_end[0] = 91u
+let level_end[1] = 121u
+let level_end[2] = 151u
+foreach level 0 1 2
+  let window_end = level_end[$level]
+  let window_start = window_end - 8u
+  foreach path pulse_p pulse_n
+    let t_first = 1
+    meas tran t_first when v($path)=0.9 rise=1 td=$&window_start
+    let periods = 0
+    let t_last = t_first
+    let next = 2
+    while next < 40
+      let t_next = 1
+      meas tran t_next when v($path)=0.9 rise=$&next td=$&window_start
+      if t_next > window_end
+        break
+      end
+      let t_last = t_next
+      let periods = next - 1
+      let next = next + 1
+    end
+    let rate_{$path}_{$level} = periods/(t_last - t_first)
+  end
 end
-echo "gain_hz_per_uv = $&gain_hz_per_uv"
-echo "zero_mv = $&zero_mv"
-echo "plus_window_end_us = $&plus_end_us"
+let diff_zero = rate_pulse_p_0 - rate_pulse_n_0
+let diff_plus = rate_pulse_p_1 - rate_pulse_n_1
+let diff_minus = rate_pulse_p_2 - rate_pulse_n_2
+let diff_zero_khz = diff_zero/1e3
+let diff_plus_khz = diff_plus/1e3
+let diff_minus_khz = diff_minus/1e3
+echo "diff_zero_khz = $&diff_zero_khz"
+echo "diff_plus_khz = $&diff_plus_khz"
+echo "diff_minus_khz = $&diff_minus_khz"
 
-* output excursion after done
-meas tran amp_high max v(xchan.xcore.amp) from=197u to=258u
-meas tran amp_low min v(xchan.xcore.amp) from=197u to=258u
-meas tran vref_level avg v(vref) from=197u to=258u
+* gain from the +/-4 mV pair; the zero is that of code 63, not a residual
+let gain_hz_per_uv = (diff_plus - diff_minus)/8000
+let zero_gm_mv = -diff_zero/gain_hz_per_uv*100/1000
+echo "gain_hz_per_uv = $&gain_hz_per_uv"
+echo "zero_gm_mv = $&zero_gm_mv"
+
+* output excursion about vref after done
+meas tran amp_high max v(xchan.xcore.amp) from=$&done_rise to=151u
+meas tran amp_low min v(xchan.xcore.amp) from=$&done_rise to=151u
+meas tran vref_level avg v(vref) from=$&done_rise to=151u
 let amp_peak_v = amp_high - vref_level
 if vref_level - amp_low > amp_peak_v
   let amp_peak_v = vref_level - amp_low

@@ -4,6 +4,9 @@
 
 .include ../circuits/lade_logic.spice
 
+* logic build with 17.5 us windows
+.model logic_core d_cosim simulation="ivlng" sim_args=["$ROOT/build/lade_logic.vvp"]
+
 vdd vdd 0 {vdd}
 vss vss 0 0
 vssa vssa 0 0

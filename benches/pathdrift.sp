@@ -51,8 +51,11 @@ cpp pulse_p 0 5f
 cpn pulse_n 0 5f
 
 * distinct start levels, so the .op's balanced state is left at once
-.ic v(xchan.ia)=1.8 v(xchan.ib)=1.6
+.ic v(xchan.ia)={vdd-0.02} v(xchan.ib)={vdd-0.2}
 .option method=gear
+
+* KLU solves this netlist about a fifth faster than the default solver.
+.option klu
 
 .control
 save v(pulse_p) v(pulse_n)
@@ -67,13 +70,13 @@ while index < 4
   let c = codes[index]
   alterparam code = $&c
   reset
-  tran 5n 60u 0 5n
-  meas tran tp1 when v(pulse_p)=0.9 rise=11
-  meas tran tp2 when v(pulse_p)=0.9 rise=51
-  meas tran tn1 when v(pulse_n)=0.9 rise=11
-  meas tran tn2 when v(pulse_n)=0.9 rise=51
-  let fp = 40/(tp2-tp1)
-  let fn = 40/(tn2-tn1)
+  tran 5n 37u 0 5n
+  meas tran tp1 when v(pulse_p)=0.9 rise=6
+  meas tran tp2 when v(pulse_p)=0.9 rise=31
+  meas tran tn1 when v(pulse_n)=0.9 rise=6
+  meas tran tn2 when v(pulse_n)=0.9 rise=31
+  let fp = 25/(tp2-tp1)
+  let fn = 25/(tn2-tn1)
   let drift[index] = (fp-fn)/1e3
   let index = index + 1
 end

@@ -11,8 +11,8 @@ ain [clk rst_n pulse_p pulse_n] [dig_clk dig_rst_n dig_pulse_p dig_pulse_n] logi
 * The image's top has one input vector {clk, rst_n, pulse_p, pulse_n} and one
 * output vector {init, short, trim[5:0], done}. ivlng maps each bracket list to
 * its vector most significant bit first, so the lists below follow that order.
+* The bench defines the model logic_core, a d_cosim of the build it needs.
 acal [dig_clk dig_rst_n dig_pulse_p dig_pulse_n] [dig_init dig_short dig_d5 dig_d4 dig_d3 dig_d2 dig_d1 dig_d0 dig_done] logic_core
-.model logic_core d_cosim simulation="ivlng" sim_args=["$ROOT/build/lade_logic.vvp"]
 
 * outputs
 aout [dig_init dig_short dig_d5 dig_d4 dig_d3 dig_d2 dig_d1 dig_d0 dig_done] [drv_init drv_short drv_d5 drv_d4 drv_d3 drv_d2 drv_d1 drv_d0 drv_done] logic_out

@@ -9,11 +9,9 @@ hand from the kit's model cards and the plan's numbers; the column on the
 right names the bench or run that now covers it, or says that none exists
 yet. Bench names are those of ``signoff/lade.toml``.
 
-The ``channel`` bench is named below as the covering run for R3, R7, C1
-and V4. In the CI run of 2026-12-20 it did not finish within its
-90-minute limit at any corner, so those findings have no figure from it
-yet. ``pathdrift`` gave its figure in a single-bench run at tt on the same
-day and ran out of its time limit in that CI run.
+The ``channel`` bench is named below as the covering run for R3, R7, V4
+and S1 to S5. It now runs from a resistive supply with the electrode at
+vref through calibration (see S1, S2 and S5), and fits its time limit.
 
 .. list-table::
    :header-rows: 1
@@ -89,13 +87,12 @@ day and ran out of its time limit in that CI run.
        calibration is decided by phase alone and a swapped pulse pair or
        trim bus would pass.
      - medium
-     - Start from .op with a short settle, a known 15 mV offset injected
-       at the transconductor's reference, and the zero point printed
-       after calibration from pulse times. The windows are 17.5 µs, not
-       70 µs, to keep the bench under an hour of CPU (see V4).
-     - ``channel`` (zero_mv, cal_code and the code after each window in
-       its log). The planted swap of pulse_p and pulse_n has not been run
-       yet.
+     - Start from .op with a short settle, and an offset far outside the
+       trim range injected at the transconductor's reference during
+       calibration (0.3 V, see S1), so the search must walk the code to 63.
+     - ``channel`` at every corner (row channel_code: code 63 kept; the
+       code after every window in its log). The planted swap of pulse_p
+       and pulse_n has not been run yet.
    * - R8
      - ngspice drops res_xhigh_po's temperature coefficient, so at 70 C
        silicon has about 10% less resistance and the trim range shrinks.
@@ -128,9 +125,11 @@ day and ran out of its time limit in that CI run.
      - high
      - The logic opens init, waits 64 clocks, opens short, waits 64
        clocks, then raises done.
-     - The Icarus self-check (order and waits); ``channel`` with the
-       electrode at +4 mV during calibration and −4 mV afterwards (row
-       amp_peak_v).
+     - The Icarus self-check (order and waits); ``init_release`` (the
+       release order on the preamplifier). The channel bench now keeps the
+       electrode at vref through calibration (S5), so it no longer holds
+       this case; the preamplifier bench of the release with the electrode
+       at +4 mV during calibration and −4 mV after is not built yet.
    * - C2
      - With the two devices joined at their sources, the x-side well
        holds x and a diffusion forward-biased by about 0.2 V at 70 C,
@@ -228,12 +227,12 @@ findings, and what the schematic runs say about them:
        within about one count, and a swapped pulse pair is not caught
        reliably.
      - high
-     - None in CI: windows long enough to resolve one step would take
-       about 4 ms of transistor simulation per window. The channel bench
-       shows the logic acting and measures the gain; the residual is
-       left to the offset bench on the model.
-     - ``channel`` prints zero_mv and the code trajectory; no row holds
-       zero_mv. The planted swap has not been run.
+     - The injected offset is 0.3 V, far outside the trim range, with
+       windows of 5 µs (S1). The channel bench then shows the logic acting
+       and a wrong sign, and the residual is left to the offset bench on
+       the model.
+     - ``channel`` (row channel_code and the code trajectory in its log).
+       The planted swap has not been run.
    * - V5
      - The offset and model benches would give tens of mV if they ran the
        short build.
@@ -255,3 +254,75 @@ findings, and what the schematic runs say about them:
      - low
      - Not fixed yet: a hold level of vdd - 0.6 V is to be added.
      - ``trim`` holds vdd, vdd - 0.25 and vdd - 0.5 V only.
+
+Review of the second change
+---------------------------
+
+After the first cut ran at every corner, the plan was changed again: the
+integrator swing is halved to 0.25 V on 2 pF, and the channel bench runs
+from a resistive supply. The changed plan was read once more, from the
+specification and the plan only, by hand from the kit's model cards and
+the first cut's figures. That reading did not check whether the reset
+switch recharges 2 pF within 50 ns at ss_cold, the size of supply and
+cascode-gate kicks, the pair's body effect, or CPU time at ss_cold and
+ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 26 33
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - S1
+     - A 15 mV injected offset gives about 18 kHz of rate difference, 0.07
+       of a count in a 4 µs window, so the short search holds code 32 and
+       a swapped pulse pair or reversed trim bus ends the same way.
+     - high
+     - About 0.3 V at the transconductor's reference during calibration
+       with windows of about 5 µs, so the code walks 32, 48, 56, 60, 62
+       and 63; the offset is removed after done.
+     - ``channel`` at every corner (row channel_code and the code after
+       every window in its log). The planted swap of pulse_p and pulse_n
+       on a short bench is not built yet.
+   * - S2
+     - With a loop crossover near 25 kHz and about 15 µs a level, +4 mV
+       reads about 10% short and −4 mV after +4 mV about 20% short, so
+       the gain comes out about 15% low.
+     - high
+     - The gain comes from +4 mV and −4 mV, each held 30 µs and read from
+       the pulse periods of its last 8 µs, after a 0 mV level right after
+       done.
+     - ``channel`` (rows channel_typ at tt and channel at every corner).
+   * - S3
+     - A floor of 4 U_t a device does not hold Gm to 1%. The tail needs
+       9.5 U_t at the bottom of the range and the pair 6 U_t at the top,
+       which at ff, 70 C and 1.65 V leaves 0 to 90 mV.
+     - medium
+     - Not fixed yet. The floors of 9.5, 6 and 4 U_t and a cascode gate
+       from a replica of tail and pair are the plan's fix.
+     - ``gm_dc`` at every corner (rows gm_flat and gm_headroom, the
+       latter at the old 4 U_t floor). gm_flat is missed and listed; the
+       three floors are not rows yet, and the crossing is not run.
+   * - S4
+     - Against a 0.25 V swing each mV of threshold difference is 0.4% of
+       rate, and the first-cut comparators give about 3.5 mV σ.
+     - low
+     - Not fixed yet. The comparator is to be sized for about 0.5 mV σ at
+       the same delay, with b_ifa and b_ifb from matched legs.
+     - None yet: the converter's mismatch run in the offset bench is not
+       built.
+   * - S5
+     - The short is a shunt of a few kΩ against the 10 kΩ electrode, so
+       part of the electrode voltage is stored on C_A during calibration,
+       and the later −4 mV drives the output past its swing.
+     - high
+     - Not fixed in the preamplifier yet: the short is still a shunt. The
+       channel bench keeps the electrode at vref through calibration, so
+       its gain figure does not rest on the short.
+     - ``channel`` at every corner (row channel_amp_peak, the output
+       about vref after done). The preamplifier bench of the release with
+       the electrode at +4 mV during calibration and −4 mV after is not
+       built yet.

@@ -1,22 +1,27 @@
 `timescale 1ns / 1ps
 
 // lade_cal with the short timing of the transistor-level benches, behind one
-// input and one output vector for d_cosim.
-module lade_logic_top (
+// input and one output vector for d_cosim. Every length is in clocks and is
+// set per build in mk/logic.mk.
+module lade_logic_top #(
+    parameter int SETTLE = 64,
+    parameter int WINDOW = 70,
+    parameter int RELEASE_WAIT = 64
+) (
     input  wire [3:0] ins,   // {clk, rst_n, pulse_p, pulse_n}
     output wire [8:0] outs   // {init, short, trim[5:0], done}
 );
 
   lade_cal #(
-      .SETTLE(64),
-      .WINDOW0(70),
-      .WINDOW1(70),
-      .WINDOW2(70),
-      .WINDOW3(70),
-      .WINDOW4(70),
-      .FINAL_WINDOW(70),
-      .INIT_WAIT(64),
-      .SHORT_WAIT(64)
+      .SETTLE(SETTLE),
+      .WINDOW0(WINDOW),
+      .WINDOW1(WINDOW),
+      .WINDOW2(WINDOW),
+      .WINDOW3(WINDOW),
+      .WINDOW4(WINDOW),
+      .FINAL_WINDOW(WINDOW),
+      .INIT_WAIT(RELEASE_WAIT),
+      .SHORT_WAIT(RELEASE_WAIT)
   ) calibration (
       .clk(ins[3]),
       .rst_n(ins[2]),

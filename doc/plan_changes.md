@@ -16,8 +16,8 @@ vth_a and vth_b are each a res_xhigh_po divider from vdd with its own 2 pF decou
 
 ## Channel pins
 
-lade_chan has three pins beyond the plan's interface. vrgm is the transconductor's reference input, tied to vref in use, which the channel bench drives 15 mV above vref to inject a known offset. vssa and vssb are the two converter paths' own supply returns, which the benches connect through their own bond-wire inductance.
+lade_chan has three pins beyond the plan's interface. vrgm is the transconductor's reference input, tied to vref in use. The channel bench holds it 0.3 V below vref during calibration and returns it to vref after done. vssa and vssb are the two converter paths' own supply returns. The channel bench connects them through small resistors and pathdrift through bond-wire inductance.
 
-## Transistor-level short build of the logic
+## Transistor-level short builds of the logic
 
-The channel bench runs the calibration logic with a 64-clock settle and seven windows of 70 clocks (17.5 us), where the plan's short build had windows of about 70 us, because the channel bench costs about 9 s of CPU per simulated microsecond at tt. The full calibration of the plan (2048-clock settle, windows of 0.1 to 1.0 ms and two of 3 ms) is the RTL's default. The logic's Icarus self-check runs the same sequence with windows a quarter of that length (100 to 1000 clocks, 3000 for the final pair) and a 16-clock settle. The model and offset benches, when built, must run the default parameters against the model.
+The benches run the same RTL with shorter parameters, each build named by the bench that loads it. The channel bench uses a 32-clock settle and seven windows of 20 clocks (5 us), so done comes at about 91 us. logic_smoke uses a 64-clock settle and windows of 70 clocks (17.5 us). The full calibration of the plan (2048-clock settle, windows of 0.1 to 1.0 ms and two of 3 ms) is the RTL's default. The logic's Icarus self-check runs the same sequence with windows a quarter of that length (100 to 1000 clocks, 3000 for the final pair) and a 16-clock settle. The model and offset benches, when built, must run the default parameters against the model.

@@ -1,9 +1,20 @@
 # Channel bench too slow for CI
 
-The channel bench holds every analog block as transistors with the calibration logic running in Icarus through d_cosim, and must run at the three corners in CI. In the CI run of 2026-12-20 (a clean clone, 8 cores, 91 minutes of wall time in all) it did not finish within its 90-minute limit at tt, ss_cold or ff_hot, so the channel rows have no figure yet. An earlier version with 35 us windows (402 us of simulated time) did not finish within 90 minutes at tt either.
+The channel bench holds every analog block as transistors with the calibration logic running in Icarus through d_cosim, and must run at the three corners in CI. In the CI run of 2026-12-20 (a clean clone, 8 cores, 91 minutes of wall time in all) it did not finish within its 90-minute limit at tt, ss_cold or ff_hot, so the channel rows had no figure. An earlier version with 35 us windows (402 us of simulated time) did not finish within 90 minutes at tt either.
 
-What was measured on the way: the first 30 us of the channel bench took 9 to 10 s of CPU per simulated microsecond (about 510 accepted time points per us and 4.5 Newton iterations per point, at about 3 ms per iteration for some 430 devices). The same core without the logic took 4.4 s/us over the 240 us of pathdrift and 6 s/us over the 75 us of power. Neither the bond-wire inductors, nor the clock's breakpoints, nor DAC code changes (about 8 s each), nor the release of init and short (same speed with and without, in a 16 us run) explain the difference, and a run of the channel with a 2-us-window build of the logic had not reached 30 us after 14 minutes. The cause is not found yet.
+## Cause
 
-One comparison points at the cause. With a build of the logic that has 2 us windows, so that the code changes seven times and init opens within the first 30 us, the channel ran 40 us in 496 s of CPU when the bond wires were left out (0.5 ohm returns and supply, no inductance). The same deck with the bench's bond-wire inductors (3 nH on vdd, 1 nH on vss, 3 nH on each path's return), with or without 0.2 to 0.3 ohm in series with each return, had not reached 40 us after 21 minutes. The logic's output drivers switch in well under a nanosecond, and their currents ring the supply network, so the step stays small long after each logic edge.
+The bench's supply came through bond-wire inductors (3 nH on vdd, 1 nH on vss, 3 nH on each path's return). The logic's output drivers switch in well under a nanosecond, and their currents rang that network, so the time step stayed small long after each logic edge. With a build of the logic that has 2 us windows, the channel ran 40 us in 496 s of CPU without the inductors, and had not reached 40 us after 21 minutes with them, with or without 0.2 to 0.3 ohm in series with each return.
 
-The 5 ns maximum step and Gear integration stay, because larger steps made the converter's reset latch ring into runt pulses and moved the rate difference by several kHz. Next steps: give the channel bench a resistive supply and keep the bond-wire network in pathdrift, where the coupling between the paths is the question, then time the bench again at three corners; failing that, split it into a calibration run and a gain run from a saved operating point.
+Without the inductors the bench still costs 4 to 6 s of CPU per simulated microsecond: about 500 accepted time points per microsecond at about 4.7 Newton iterations each, and about 3 ms per iteration for some 430 devices. Every clock edge is a breakpoint of the transient, and the clock alone costs about 13% while it runs (15 us at tt from .op: 73 s of CPU with the clock, 64 s with it held low). The load on the machine matters as much: the same 15 us took between 73 s and 174 s depending on what else ran.
+
+## Fix
+
+- The channel bench runs from a resistive supply (0.5 ohm on vdd, 0.3 ohm on each path's return, 0.1 ohm on vss). The bond wires stay in pathdrift, where the coupling between the paths is the question.
+- The sequence is shorter: the logic build for the channel has an 8 us settle, 5 us windows and 8 us release waits, done comes at about 75 us, and the levels at 0 mV, +4 mV and -4 mV take 71 us after that.
+- The bench's clock stops after 315 periods, once the logic has gated its own clock.
+- The deck uses KLU, which took 136 s for the same 15 us that took 174 s with the default solver, run side by side.
+
+The 5 ns maximum step and Gear integration stay, because larger steps made the converter's reset latch ring into runt pulses and moved the rate difference by several kHz. A 10 ns maximum step saved only 9% of the CPU over 15 us and moved each path's period by about 0.2%.
+
+With these changes the bench took 691 s of CPU at tt, 673 s at ss_cold and 582 s at ff_hot in single-bench runs of 2026-12-21 (`signoff sim`, two or three runs side by side), and gave 94.9, 78.9 and 117.0 Hz/uV. pathdrift, with the same solver and 25 periods a code instead of 40, took 574 s at tt.
