@@ -55,12 +55,13 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec", type=pathlib.Path, help="the spec folder of a signoff run")
     parser.add_argument("--out", type=pathlib.Path, default=pathlib.Path("doc/plots"))
-    parser.add_argument("plots", nargs="*", choices=("preamp", "channel"), default=["preamp", "channel"])
+    parser.add_argument("plots", nargs="*", choices=("preamp", "channel"), help="default: both")
     arguments = parser.parse_args()
+    plots = arguments.plots or ["preamp", "channel"]
     arguments.out.mkdir(parents=True, exist_ok=True)
-    if "preamp" in arguments.plots:
+    if "preamp" in plots:
         preamp_response(arguments.spec, arguments.out)
-    if "channel" in arguments.plots:
+    if "channel" in plots:
         channel_trajectory(arguments.spec, arguments.out)
 
 

@@ -22,7 +22,9 @@ LADE is one ECG and EEG read-out channel for a wearable patch SoC on SKY130. An 
 
 ## Results
 
-The table is spec/table.md of the CI run of 2026-12-20 (`bash .ci/run` in a clean clone with an empty HOME, 8 cores, 91 minutes of wall time), copied unchanged. Every figure comes from the schematics at the corners tt, ss_cold and ff_hot. Nothing is drawn yet, so the rows marked (extracted) were simulated on the schematic, and the model is not built. A row marked not measured or missed is listed with its reason in signoff/pending. The channel bench, which holds every block as transistors with the logic acting, did not finish within its 90-minute limit in that run, so the conversion-gain rows have no figure yet.
+The table is spec/table.md of the CI run of 2026-12-21 (`bash .ci/run` in a clean clone with an empty HOME, 8 cores, 12.6 minutes of wall time), copied unchanged. Every figure comes from the schematics at the corners tt, ss_cold and ff_hot. Nothing is drawn yet, so the rows marked (extracted) were simulated on the schematic, and the model is not built. A row marked not measured or missed is listed with its reason in signoff/pending.
+
+The conversion gain comes from the channel bench, which holds every block as transistors with the logic acting. After calibration the electrode is held at 0 mV, +4 mV and -4 mV, and the gain is the change of the rate difference between +4 mV and -4 mV over 8 mV. At the end of each 30 us level the preamplifier output was still settling (about 5% short of its settled step at tt, listed in signoff/pending), so these figures read low by about that much.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -33,7 +35,7 @@ The table is spec/table.md of the CI run of 2026-12-20 (`bash .ci/run` in a clea
 | Trim range above zero, referred to the transconductor input | at least 20 | 25.795 | mV | ss_cold | 25.795 | 28.204 | met on the schematic |
 | Trim range below zero, referred to the transconductor input | at least 20 | 25.789 | mV | ss_cold | 25.789 | 28.203 | met on the schematic |
 | Residual offset after calibration, referred to the transconductor input (model, transistor mismatch) | at most 1 |  | mV |  |  |  | not measured |
-| Supply power | at most 30 | 16.577 | uW | tt | 16.577 | 16.577 | met on the schematic |
+| Supply power | at most 30 | 16.584 | uW | tt | 16.584 | 16.584 | met on the schematic |
 | Offset before trim, referred to the transconductor input (transistor mismatch) | no limit |  | mV |  |  |  | not measured (stretch) |
 | Calibration time (model) | at most 10 |  | ms |  |  |  | not measured (stretch) |
 | Conversion nonlinearity over the 4 mV input range, share of full scale (model) | at most 0.25 |  | % |  |  |  | not measured (stretch) |
@@ -41,8 +43,8 @@ The table is spec/table.md of the CI run of 2026-12-20 (`bash .ci/run` in a clea
 | Preamplifier loop phase margin, amplifying | at least 60 | 97.469 | deg | ff_hot | 97.469 | 99.608 | met on the schematic |
 | Preamplifier loop phase margin, initialisation switch closed | at least 45 | 94.95 | deg | ss_cold | 94.95 | 98.904 | met on the schematic |
 | Settling of bias and preamplifier after the supply ramp | at most 500 | 242.81 | us | ss_cold | 227.07 | 242.81 | met on the schematic |
-| Conversion gain, count-difference rate per input microvolt, typical | at least 90, at most 150 |  | Hz/uV |  |  |  | not measured |
-| Conversion gain, count-difference rate per input microvolt | at least 60, at most 200 |  | Hz/uV |  |  |  | not measured |
+| Conversion gain, count-difference rate per input microvolt, typical | at least 90, at most 150 | 94.854 | Hz/uV | tt | 94.854 | 94.854 | met on the schematic |
+| Conversion gain, count-difference rate per input microvolt | at least 60, at most 200 | 78.856 | Hz/uV | ss_cold | 78.856 | 116.95 | met on the schematic |
 | Model against transistors, count-difference rate over the input range, share of full scale | at most 3 |  | % |  |  |  | not measured |
 | Self-checking bench of the calibration logic around the model: failed cases | at most 0 |  |  |  |  |  | not measured |
 | Self-checking bench of the calibration logic: cases run | at least 8 |  |  |  |  |  | not measured |
@@ -63,19 +65,19 @@ The table is spec/table.md of the CI run of 2026-12-20 (`bash .ci/run` in a clea
 | Converter path supply current with its bias leg, at 0.5 uA sink, averaged over whole periods | at most 1.25 | 0.89852 | uA | tt | 0.89852 | 0.89852 | met on the schematic |
 | Calibration logic in ngspice with pulse_p faster than pulse_n: kept trim code | at least 0, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Calibration logic in ngspice, short build: time from reset release to done | at least 150, at most 220 | 184.36 | us | tt | 184.36 | 184.36 | met on the schematic |
-| Two-path rate difference near zero input: worst deviation of codes 31 to 33 from the line through codes 27 and 37, share of one code step | at most 10 |  | % |  |  |  | not measured |
-| Preamplifier output excursion after calibration, electrode at +4 mV at release then -4 mV | at most 0.45 |  | V |  |  |  | not measured |
-| Short-build calibration finished before the measurement windows of the channel bench | at most 192 |  | us |  |  |  | not measured |
-| First measurement window of the channel bench closed before the electrode step | at most 215 |  | us |  |  |  | not measured |
+| Two-path rate difference near zero input: worst deviation of codes 31 to 33 from the line through codes 27 and 37, share of one code step | at most 10 | 50.563 | % | tt | 50.563 | 50.563 | missed on the schematic |
+| Trim code kept by the logic in the channel bench, with the transconductor's reference held 0.3 V low during calibration | at least 63, at most 63 | 63 |  | tt | 63 | 63 | met on the schematic |
+| Preamplifier output excursion about vref in the channel bench after done, electrode at 0, +4 and -4 mV | at most 0.45 | 0.3914 | V | ff_hot | 0.376 | 0.3914 | met on the schematic |
+| Short-build calibration finished before the channel bench stops the clock and removes the injected offset | at most 78 | 75.853 | us | ss_cold | 73.102 | 75.853 | met on the schematic |
 
 ## Use
 
 ```
 make test       # what CI runs: signoff run on signoff/lade.toml, then the logic's Icarus self-check
-make channel    # the channel bench at tt: conversion gain and the code the logic chose
+make channel    # the channel bench at tt: the code after every window, the kept code and the conversion gain
 ```
 
-The channel bench holds every block as transistors with the logic running in Icarus through d_cosim. It needs more than its 90-minute limit of CPU per corner at present, so `make channel` ends without figures and the conversion-gain rows stand in signoff/pending.
+The channel bench holds every block as transistors with the logic running in Icarus through d_cosim. During calibration it holds the transconductor's reference 0.3 V low, so the logic must walk the code up to 63, and it takes 11 to 12 minutes of CPU per corner.
 
 `bash .ci/run` installs what the project needs and then runs `make test`.
 

@@ -14,7 +14,7 @@ LADE amplifies an AC-coupled electrode signal of up to ±4 mV by 100, converts i
 | iref | input | 500 nA into the pin | reference current of the mirror tree |
 | iptat | input | 20 nA at 300.15 K into the pin, proportional to absolute temperature | bias of the pseudo-resistor's replica |
 | clk, rst_n | input | CMOS, 4 MHz | clock and reset of the calibration logic |
-| pulse_p, pulse_n | output | CMOS, one short pulse per firing | about 0.87 MHz each at zero input and trim code 32 (power bench at tt, CI run of 2026-12-20) |
+| pulse_p, pulse_n | output | CMOS, one short pulse per firing | about 0.87 MHz each at zero input and trim code 32 (power bench at tt, CI run of 2026-12-21) |
 | done | output | CMOS | calibration finished |
 
 ## Operation
@@ -25,7 +25,7 @@ A positive input lowers the preamplifier output, which raises the current sunk f
 
 ## Performance
 
-The table is spec/table.md of the CI run of 2026-12-20 (`bash .ci/run` in a clean clone with an empty HOME, 8 cores, 91 minutes of wall time), copied unchanged. Every figure comes from the schematics at the corners tt, ss_cold and ff_hot. Nothing is drawn yet, so the rows marked (extracted) were simulated on the schematic, and the model is not built. A row marked not measured or missed is listed with its reason in signoff/pending. The channel bench, which holds every block as transistors with the logic acting, did not finish within its 90-minute limit in that run, so the conversion-gain rows have no figure yet.
+The table is spec/table.md of the CI run of 2026-12-21 (`bash .ci/run` in a clean clone with an empty HOME, 8 cores, 12.6 minutes of wall time), copied unchanged. Every figure comes from the schematics at the corners tt, ss_cold and ff_hot. Nothing is drawn yet, so the rows marked (extracted) were simulated on the schematic, and the model is not built. A row marked not measured or missed is listed with its reason in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -36,7 +36,7 @@ The table is spec/table.md of the CI run of 2026-12-20 (`bash .ci/run` in a clea
 | Trim range above zero, referred to the transconductor input | at least 20 | 25.795 | mV | ss_cold | 25.795 | 28.204 | met on the schematic |
 | Trim range below zero, referred to the transconductor input | at least 20 | 25.789 | mV | ss_cold | 25.789 | 28.203 | met on the schematic |
 | Residual offset after calibration, referred to the transconductor input (model, transistor mismatch) | at most 1 |  | mV |  |  |  | not measured |
-| Supply power | at most 30 | 16.577 | uW | tt | 16.577 | 16.577 | met on the schematic |
+| Supply power | at most 30 | 16.584 | uW | tt | 16.584 | 16.584 | met on the schematic |
 | Offset before trim, referred to the transconductor input (transistor mismatch) | no limit |  | mV |  |  |  | not measured (stretch) |
 | Calibration time (model) | at most 10 |  | ms |  |  |  | not measured (stretch) |
 | Conversion nonlinearity over the 4 mV input range, share of full scale (model) | at most 0.25 |  | % |  |  |  | not measured (stretch) |
@@ -44,8 +44,8 @@ The table is spec/table.md of the CI run of 2026-12-20 (`bash .ci/run` in a clea
 | Preamplifier loop phase margin, amplifying | at least 60 | 97.469 | deg | ff_hot | 97.469 | 99.608 | met on the schematic |
 | Preamplifier loop phase margin, initialisation switch closed | at least 45 | 94.95 | deg | ss_cold | 94.95 | 98.904 | met on the schematic |
 | Settling of bias and preamplifier after the supply ramp | at most 500 | 242.81 | us | ss_cold | 227.07 | 242.81 | met on the schematic |
-| Conversion gain, count-difference rate per input microvolt, typical | at least 90, at most 150 |  | Hz/uV |  |  |  | not measured |
-| Conversion gain, count-difference rate per input microvolt | at least 60, at most 200 |  | Hz/uV |  |  |  | not measured |
+| Conversion gain, count-difference rate per input microvolt, typical | at least 90, at most 150 | 94.854 | Hz/uV | tt | 94.854 | 94.854 | met on the schematic |
+| Conversion gain, count-difference rate per input microvolt | at least 60, at most 200 | 78.856 | Hz/uV | ss_cold | 78.856 | 116.95 | met on the schematic |
 | Model against transistors, count-difference rate over the input range, share of full scale | at most 3 |  | % |  |  |  | not measured |
 | Self-checking bench of the calibration logic around the model: failed cases | at most 0 |  |  |  |  |  | not measured |
 | Self-checking bench of the calibration logic: cases run | at least 8 |  |  |  |  |  | not measured |
@@ -66,14 +66,30 @@ The table is spec/table.md of the CI run of 2026-12-20 (`bash .ci/run` in a clea
 | Converter path supply current with its bias leg, at 0.5 uA sink, averaged over whole periods | at most 1.25 | 0.89852 | uA | tt | 0.89852 | 0.89852 | met on the schematic |
 | Calibration logic in ngspice with pulse_p faster than pulse_n: kept trim code | at least 0, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Calibration logic in ngspice, short build: time from reset release to done | at least 150, at most 220 | 184.36 | us | tt | 184.36 | 184.36 | met on the schematic |
-| Two-path rate difference near zero input: worst deviation of codes 31 to 33 from the line through codes 27 and 37, share of one code step | at most 10 |  | % |  |  |  | not measured |
-| Preamplifier output excursion after calibration, electrode at +4 mV at release then -4 mV | at most 0.45 |  | V |  |  |  | not measured |
-| Short-build calibration finished before the measurement windows of the channel bench | at most 192 |  | us |  |  |  | not measured |
-| First measurement window of the channel bench closed before the electrode step | at most 215 |  | us |  |  |  | not measured |
+| Two-path rate difference near zero input: worst deviation of codes 31 to 33 from the line through codes 27 and 37, share of one code step | at most 10 | 50.563 | % | tt | 50.563 | 50.563 | missed on the schematic |
+| Trim code kept by the logic in the channel bench, with the transconductor's reference held 0.3 V low during calibration | at least 63, at most 63 | 63 |  | tt | 63 | 63 | met on the schematic |
+| Preamplifier output excursion about vref in the channel bench after done, electrode at 0, +4 and -4 mV | at most 0.45 | 0.3914 | V | ff_hot | 0.376 | 0.3914 | met on the schematic |
+| Short-build calibration finished before the channel bench stops the clock and removes the injected offset | at most 78 | 75.853 | us | ss_cold | 73.102 | 75.853 | met on the schematic |
 
 ![Preamplifier gain at tt](plots/preamp_ac.png)
 
 The plot is drawn by scripts/plot_datasheet.py (`make plots`) from the data that the preamp_ac bench wrote at tt in the CI run named above. It shows the closed-loop response from in to out, 39.95 dB in band with the high-pass corner at 0.41 Hz.
+
+## Conversion gain
+
+The conversion gain is measured by the channel bench with every block as transistors and the calibration logic running in Icarus. The logic runs a short build (8 us settle, 5 us windows, 8 us between the release of init, of short and done), and during calibration the bench holds the transconductor's reference 0.3 V below vref, far outside the trim range, so the search must walk the code 32, 48, 56, 60, 62, 63. The offset is removed once done has risen. The electrode then rests at 0 mV for 11 us, steps to +4 mV for 30 us and to -4 mV for 30 us, and each path's rate comes from its whole pulse periods in the last 8 us of each level. The gain is the rate difference at +4 mV less that at -4 mV, divided by 8 mV.
+
+| Corner | Gain (Hz/uV) | Rate difference at +4 mV (kHz) | at -4 mV (kHz) | Code kept |
+|---|---|---|---|---|
+| tt | 94.9 | 404.8 | -354.1 | 63 |
+| ss_cold | 78.9 | 328.3 | -302.5 | 63 |
+| ff_hot | 117.0 | 508.4 | -427.2 | 63 |
+
+These figures come from the CI run named above. The difference between the two levels is asymmetric about zero because code 63 leaves an offset of about -25 mV at the transconductor input. At the end of each level the preamplifier output was still settling, 1 to 11% short of the step that preamp_swing reads after 200 us (about 5% at tt), so the figures read low by about that much. The cause of the slow part is not found yet.
+
+![Calibration in the channel bench at tt](plots/channel_calibration.png)
+
+The plot is drawn by the same script from the trajectory that the channel bench wrote at tt in that run. The upper panel shows the trim code with init, short and done, the lower one the preamplifier output through the 0 mV, +4 mV and -4 mV levels.
 
 ## What the simulations do not contain
 
