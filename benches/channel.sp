@@ -1,8 +1,8 @@
 LADE channel with the calibration logic acting, conversion gain after calibration
 * While the logic calibrates, the electrode rests at vref and the bench holds
 * the transconductor's reference 0.3 V low, far outside the trim range, so the
-* search must walk the code up to 63. A swapped pulse pair or a reversed trim
-* bus walks it to 0 instead. The offset is removed after done, and the rates
+* search must walk the code up to 63. A swapped pulse pair walks it to 0
+* instead. The offset is removed after done, and the rates
 * are read from pulse periods at 0 mV, +4 mV and -4 mV, each level held 30 us
 * (11 us at 0 mV) with the periods of its last 8 us. The logic runs its build
 * with an 8 us settle, 5 us windows and 8 us release waits, so done comes at

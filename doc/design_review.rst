@@ -91,8 +91,9 @@ vref through calibration (see S1, S2 and S5), and fits its time limit.
        trim range injected at the transconductor's reference during
        calibration (0.3 V, see S1), so the search must walk the code to 63.
      - ``channel`` at every corner (row channel_code: code 63 kept; the
-       code after every window in its log). The planted swap of pulse_p
-       and pulse_n has not been run yet.
+       code after every window in its log). The walk does not show the
+       order of the trim bus (see S1). The planted swap of pulse_p and
+       pulse_n has not been run yet.
    * - R8
      - ngspice drops res_xhigh_po's temperature coefficient, so at 70 C
        silicon has about 10% less resistance and the trim range shrinks.
@@ -285,8 +286,12 @@ ff_hot.
        with windows of about 5 µs, so the code walks 32, 48, 56, 60, 62
        and 63; the offset is removed after done.
      - ``channel`` at every corner (row channel_code and the code after
-       every window in its log). The planted swap of pulse_p and pulse_n
-       on a short bench is not built yet.
+       every window in its log). The injected offset outweighs the DAC in
+       every window, so the walk shows the sign of the pulse pair but not
+       the order of the trim bus; the code-63 zero that the bench prints
+       (zero_gm_mv, about −25 mV at every corner) shows the DAC's sign, and
+       no row holds it. The planted swap of pulse_p and pulse_n on a short
+       bench is not built yet.
    * - S2
      - With a loop crossover near 25 kHz and about 15 µs a level, +4 mV
        reads about 10% short and −4 mV after +4 mV about 20% short, so
