@@ -2,9 +2,9 @@ LADE channel with the calibration logic acting, conversion gain after calibratio
 * While the logic calibrates, the electrode rests at vref and the bench holds
 * the transconductor's reference 0.3 V low, far outside the trim range, so the
 * search must walk the code up to 63. A swapped pulse pair walks it to 0
-* instead. The offset is removed after done, and the rates
-* are read from pulse periods at 0 mV, +4 mV and -4 mV, each level held 30 us
-* (11 us at 0 mV) with the periods of its last 8 us. The logic runs its build
+* instead. The offset is removed after done, and the rates are read from
+* pulse periods at 0 mV, +4 mV and -4 mV, each level held 30 us (11 us at
+* 0 mV) with the periods of its last 8 us. The logic runs its build
 * with an 8 us settle, 5 us windows and 8 us release waits, so done comes at
 * about 75 us.
 
@@ -18,6 +18,10 @@ LADE channel with the calibration logic acting, conversion gain after calibratio
 .param t_free=80u
 .param t_plus=91u
 .param t_minus=121u
+.param t_end=151u
+.csparam level_zero_end={t_plus}
+.csparam level_plus_end={t_minus}
+.csparam level_minus_end={t_end}
 
 * resistive supply and separate returns for the two paths
 * Bond-wire inductance made this bench several times slower. It is the
@@ -63,7 +67,8 @@ xchan in vref vrgm iref iptat clk rst_n pulse_p pulse_n done vdd vss vssa vssb l
 .control
 save v(pulse_p) v(pulse_n) v(done) v(vref) v(xchan.init) v(xchan.short) v(xchan.xcore.amp)
 save v(xchan.d5) v(xchan.d4) v(xchan.d3) v(xchan.d2) v(xchan.d1) v(xchan.d0)
-tran 5n 152.5u 0 5n
+let t_stop = level_minus_end + 1.5u
+tran 5n $&t_stop 0 5n
 
 * the logic acting
 let code = (v(xchan.d5) gt 0.9)*32 + (v(xchan.d4) gt 0.9)*16 + (v(xchan.d3) gt 0.9)*8
@@ -90,7 +95,7 @@ while when < done_rise
   end
   let when = when + 0.5u
 end
-meas tran cal_code find code at=149u
+meas tran cal_code find code at=$&level_minus_end
 echo "cal_code = $&cal_code"
 
 * trajectory for the datasheet plot
@@ -98,9 +103,9 @@ wrdata channel_trajectory.txt code v(xchan.xcore.amp) v(done) v(xchan.init) v(xc
 
 * rates from whole pulse periods in the last 8 us of each level
 let level_end = vector(3)
-let level_end[0] = 91u
-let level_end[1] = 121u
-let level_end[2] = 151u
+let level_end[0] = level_zero_end
+let level_end[1] = level_plus_end
+let level_end[2] = level_minus_end
 foreach level 0 1 2
   let window_end = level_end[$level]
   let window_start = window_end - 8u
@@ -140,9 +145,9 @@ echo "gain_hz_per_uv = $&gain_hz_per_uv"
 echo "zero_gm_mv = $&zero_gm_mv"
 
 * output excursion about vref after done
-meas tran amp_high max v(xchan.xcore.amp) from=$&done_rise to=151u
-meas tran amp_low min v(xchan.xcore.amp) from=$&done_rise to=151u
-meas tran vref_level avg v(vref) from=$&done_rise to=151u
+meas tran amp_high max v(xchan.xcore.amp) from=$&done_rise to=$&level_minus_end
+meas tran amp_low min v(xchan.xcore.amp) from=$&done_rise to=$&level_minus_end
+meas tran vref_level avg v(vref) from=$&done_rise to=$&level_minus_end
 let amp_peak_v = amp_high - vref_level
 if vref_level - amp_low > amp_peak_v
   let amp_peak_v = vref_level - amp_low

@@ -20,4 +20,4 @@ lade_chan has three pins beyond the plan's interface. vrgm is the transconductor
 
 ## Transistor-level short builds of the logic
 
-The benches run the same RTL with shorter parameters, each build named by the bench that loads it. The channel bench uses a 32-clock settle and seven windows of 20 clocks (5 us), so done comes at about 91 us. logic_smoke uses a 64-clock settle and windows of 70 clocks (17.5 us). The full calibration of the plan (2048-clock settle, windows of 0.1 to 1.0 ms and two of 3 ms) is the RTL's default. The logic's Icarus self-check runs the same sequence with windows a quarter of that length (100 to 1000 clocks, 3000 for the final pair) and a 16-clock settle. The model and offset benches, when built, must run the default parameters against the model.
+The benches run the same RTL with shorter parameters, each build named by the bench that loads it. The channel bench uses a 32-clock settle, seven windows of 20 clocks (5 us) and 32 clocks between the release of init, of short and done, so done comes at 73 to 76 us. logic_smoke uses a 64-clock settle and windows of 70 clocks (17.5 us). The full calibration of the plan (2048-clock settle, windows of 0.1 to 1.0 ms and two of 3 ms) is the RTL's default. The logic's Icarus self-check runs the same sequence with windows a quarter of that length (100 to 1000 clocks, 3000 for the final pair) and a 16-clock settle. The model and offset benches, when built, must run the default parameters against the model.
