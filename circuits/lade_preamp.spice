@@ -2,107 +2,107 @@
 .subckt lade_preamp in vref out vdd vss iptat b_ota init short
 
 * input and feedback capacitors, 1 pF units
-* bottom plates of C_A on in, of C_B on out
-xca00 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca01 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca02 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca03 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca04 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca05 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca06 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca07 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca08 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca09 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca10 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca11 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca12 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca13 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca14 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca15 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca16 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca17 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca18 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca19 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca20 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca21 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca22 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca23 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca24 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca25 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca26 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca27 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca28 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca29 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca30 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca31 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca32 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca33 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca34 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca35 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca36 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca37 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca38 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca39 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca40 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca41 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca42 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca43 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca44 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca45 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca46 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca47 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca48 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca49 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca50 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca51 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca52 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca53 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca54 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca55 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca56 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca57 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca58 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca59 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca60 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca61 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca62 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca63 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca64 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca65 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca66 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca67 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca68 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca69 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca70 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca71 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca72 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca73 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca74 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca75 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca76 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca77 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca78 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca79 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca80 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca81 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca82 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca83 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca84 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca85 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca86 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca87 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca88 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca89 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca90 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca91 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca92 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca93 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca94 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca95 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca96 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca97 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca98 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
-xca99 x in sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+* bottom plates of C_A on plate, of C_B on out
+xca00 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca01 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca02 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca03 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca04 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca05 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca06 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca07 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca08 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca09 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca10 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca11 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca12 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca13 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca14 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca15 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca16 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca17 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca18 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca19 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca20 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca21 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca22 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca23 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca24 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca25 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca26 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca27 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca28 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca29 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca30 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca31 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca32 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca33 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca34 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca35 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca36 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca37 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca38 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca39 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca40 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca41 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca42 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca43 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca44 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca45 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca46 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca47 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca48 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca49 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca50 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca51 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca52 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca53 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca54 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca55 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca56 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca57 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca58 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca59 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca60 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca61 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca62 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca63 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca64 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca65 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca66 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca67 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca68 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca69 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca70 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca71 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca72 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca73 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca74 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca75 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca76 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca77 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca78 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca79 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca80 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca81 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca82 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca83 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca84 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca85 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca86 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca87 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca88 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca89 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca90 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca91 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca92 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca93 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca94 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca95 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca96 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca97 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca98 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
+xca99 x plate sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
 xcb x out sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit
 
 * OTA bias from b_ota
@@ -254,9 +254,15 @@ xn_do go runb god vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 xp_do go run god vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum switch
 xn_eo god run vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum switch
 
-* short: in to vref
+* short: electrode off, plate held at vref
+* The series switch opens while the shunt holds plate, so C_A stores no part of the
+* electrode's voltage. A shunt on in alone was a few kOhm at tt and tens of kOhm at
+* ss_cold against the 10 kOhm electrode. LVT devices keep the series switch near
+* 2 kOhm at ss_cold, where vref sits mid-rail on a 1.65 V supply.
 xp_shi shortb short vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xn_shi shortb short vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum switch
-xn_sh in short vref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kOhm, below the electrode
-xp_sh in shortb vref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kOhm, below the electrode
+xn_ser in shortb plate vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ with p_ser about 2.4 kOhm at ss_cold, 0.7 kOhm at tt
+xp_ser in short plate vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ shortest lvt gate, W as n_ser
+xn_hold plate short vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds only against leakage, small charge at release
+xp_hold plate shortb vref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as n_hold
 .ends lade_preamp
