@@ -261,8 +261,8 @@ xn_eo god run vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 * 2 kOhm at ss_cold, where vref sits mid-rail on a 1.65 V supply.
 xp_shi shortb short vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xn_shi shortb short vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum switch
-xn_ser in shortb plate vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ with p_ser about 2.4 kOhm at ss_cold, 0.7 kOhm at tt
+xn_ser in shortb plate vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ with p_ser 2.0 kOhm at ss_cold, 0.7 kOhm at tt
 xp_ser in short plate vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ shortest lvt gate, W as n_ser
-xn_hold plate short vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds only against leakage, small charge at release
+xn_hold plate short vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ with p_hold 0.1 MOhm at ss_cold, plate settles in tens of us, small charge at release
 xp_hold plate shortb vref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as n_hold
 .ends lade_preamp

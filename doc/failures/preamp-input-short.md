@@ -11,7 +11,7 @@ We ran preamp_release on that schematic (ngspice on the netlist that signoff wro
 
 ## Fix
 
-C_A's bottom plates now sit on an inner node, plate. A series transmission gate from in to plate opens while short is asserted, and a minimum transmission gate holds plate at vref. The electrode then drives nothing during calibration, so plate stays at vref at every corner whatever the electrode does. The series gate uses LVT devices (4/0.15 NMOS, 4/0.35 PMOS), which keeps it near 2.4 kOhm at ss_cold and 0.7 kOhm at tt. In series with C_A and the 10 kOhm electrode that leaves gain, noise and supply rejection where they were. Its channel charge at release lands on plate and drains through the electrode within a few microseconds.
+C_A's bottom plates now sit on an inner node, plate. A series transmission gate from in to plate opens while short is asserted, and a minimum transmission gate holds plate at vref. The electrode then drives nothing during calibration, so plate stays at vref at every corner whatever the electrode does. The series gate uses LVT devices (4/0.15 NMOS, 4/0.35 PMOS), which keeps it at 2.0 kOhm at ss_cold, 0.7 kOhm at tt and 0.4 kOhm at ff_hot (.op of the gate alone at vref). In series with C_A and the 10 kOhm electrode that leaves gain, noise and supply rejection where they were. With signoff sim on 2026-12-21, preamp_noise moved from 2.5400 to 2.5403 uVrms at tt, from 2.5624 to 2.5633 at ss_cold and from 2.5520 to 2.5523 at ff_hot, and psrr by less than 0.01 dB. Its channel charge at release lands on plate and drains through the electrode within a few microseconds.
 
 With the new cell, signoff sim of preamp_release on 2026-12-21 gave:
 
