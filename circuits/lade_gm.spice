@@ -18,17 +18,18 @@ xn_inn dn inn sn sn sky130_fd_pr__nfet_01v8_lvt w=400 l=1 ad=116 as=116 pd=800.5
 xr_deg sp sn vss sky130_fd_pr__res_xhigh_po_0p35 l=401
 
 * output cascodes
-* 40/0.5: weak inversion, small gate-source drop
-xn_casp outp cg dp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xn_casn outn cg dn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* 40/0.5: weak inversion, small gate-source drop. Each sits in its own p-well on deep n-well,
+* tied to its source like the pair, so its drop does not grow with the 1.2 V it stands on.
+xn_casp outp cg dp dp sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xn_casn outn cg dn dn sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * cascode gate
-* The pair's drain must sit 4 U_t above its highest source and 4 U_t below the integrator
-* floor (vdd - 0.5 V), a window of only 50 to 70 mV at ss_cold and ff_hot. The gate sits a
-* fifth of (vdd - two diodes) below vdd, which moves with supply and process as that window does.
-* 176 um and 598 um: 1.3 and 4.4 MOhm, about 90 nA
-xr_cgt vdd cg vss sky130_fd_pr__res_xhigh_po_0p35 l=176
-xr_cgb cg n_cgd vss sky130_fd_pr__res_xhigh_po_0p35 l=598
+* The pair's drain must clear its highest source by 6 U_t and stay 4 U_t under the integrators'
+* lowest level (vdd - 0.30 V). That window sits lower at the slow, cold corner and higher at the
+* fast, hot one, so the gate is a third of (vdd - two diodes) below vdd, which follows it.
+* 248 um and 526 um: 1.8 and 3.9 MOhm, about 90 nA
+xr_cgt vdd cg vss sky130_fd_pr__res_xhigh_po_0p35 l=248
+xr_cgb cg n_cgd vss sky130_fd_pr__res_xhigh_po_0p35 l=526
 * 1/4: two diodes at about 100 nA
 xn_cgd1 n_cgd n_cgd n_cgm vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn_cgd2 n_cgm n_cgm vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
