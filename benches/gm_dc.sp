@@ -42,8 +42,8 @@ let sweep_high = vreference + 0.45
 set sweep_low = "$&sweep_low"
 set sweep_high = "$&sweep_high"
 
-* outputs at vdd - 0.5 V, then at vdd
-foreach drop 50 0
+* outputs at the integrators' lowest level (vdd - 0.30 V with overshoot), then at vdd
+foreach drop 30 0
   let held = $vsupply - $drop / 100
   alter vop dc = $&held
   alter von dc = $&held
@@ -71,6 +71,19 @@ foreach drop 50 0
   let min_inn = vecmin(vds_inn[5,85])
   let min_casp = vecmin(vds_casp[5,85])
   let min_casn = vecmin(vds_casn[5,85])
+
+  * floors by device group; the swept side sets the tail's at the bottom and the pair's at the top
+  let sides = vector(2)
+  let sides[0] = min_tailp
+  let sides[1] = min_tailn
+  let tail_ut = vecmin(sides) / $ut
+  let sides[0] = min_inp
+  let sides[1] = min_inn
+  let pair_ut = vecmin(sides) / $ut
+  let sides[0] = min_casp
+  let sides[1] = min_casn
+  let cascode_ut = vecmin(sides) / $ut
+
   let minima = vector(9)
   let minima[0] = min_tailp
   let minima[1] = min_tailn
@@ -86,21 +99,37 @@ foreach drop 50 0
   set gm_{$drop} = "$&gm_zero_us"
   set flat_{$drop} = "$&flat"
   set vds_{$drop} = "$&vds_ut"
+  set tail_{$drop} = "$&tail_ut"
+  set pair_{$drop} = "$&pair_ut"
+  set cascode_{$drop} = "$&cascode_ut"
   echo "at vdd - 0.$drop V: Gm $&gm_zero_us uS, flatness $&flat %, smallest V_DS $&vds_ut U_t"
   echo "  V_DS minima (V): tails $&min_tailp $&min_tailn, pair $&min_inp $&min_inn, cascodes $&min_casp $&min_casn"
+  echo "  in U_t: tail $&tail_ut, pair $&pair_ut, cascode $&cascode_ut"
 end
 
-* Gm at the converter's lowest level; flatness and headroom, the worse of the two levels
-let gm_us = $gm_50
+* Gm at the converter's lowest level; flatness and floors, the worse of the two levels
+let gm_us = $gm_30
 let both = vector(2)
-let both[0] = $flat_50
+let both[0] = $flat_30
 let both[1] = $flat_0
 let gm_flat_pct = vecmax(both)
-let both[0] = $vds_50
+let both[0] = $vds_30
 let both[1] = $vds_0
 let gm_vds_min_ut = vecmin(both)
+let both[0] = $tail_30
+let both[1] = $tail_0
+let gm_tail_ut = vecmin(both)
+let both[0] = $pair_30
+let both[1] = $pair_0
+let gm_pair_ut = vecmin(both)
+let both[0] = $cascode_30
+let both[1] = $cascode_0
+let gm_cascode_ut = vecmin(both)
 echo "gm_us = $&gm_us"
 echo "gm_flat_pct = $&gm_flat_pct"
 echo "gm_vds_min_ut = $&gm_vds_min_ut"
+echo "gm_tail_ut = $&gm_tail_ut"
+echo "gm_pair_ut = $&gm_pair_ut"
+echo "gm_cascode_ut = $&gm_cascode_ut"
 .endc
 .end
