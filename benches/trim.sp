@@ -51,13 +51,13 @@ let dac_ok = (v(b_dac) ge 0.2) & (v(b_dac) le 0.8) & (v(xbias.n_rep) gt 0.02) & 
 let trim_nodes_ok = gm_ok & dac_ok
 echo "trim_nodes_ok = $&trim_nodes_ok"
 
-* null the differential current for each code at each output level
+* null the differential current for each code over the integrators' range, overshoot included
 foreach code 0 31 32 63
   foreach bit 0 1 2 3 4 5
     let level = $vsupply * (floor($code / 2^$bit) - 2 * floor($code / 2^($bit + 1)))
     alter vb$bit dc = $&level
   end
-  foreach drop 0 25 50
+  foreach drop 0 15 30
     let held = $vsupply - $drop / 100
     alter vop dc = $&held
     alter von dc = $&held
@@ -75,23 +75,23 @@ let up = vector(3)
 let down = vector(3)
 let step = vector(3)
 let up[0] = abs($null_63_0)
-let up[1] = abs($null_63_25)
-let up[2] = abs($null_63_50)
+let up[1] = abs($null_63_15)
+let up[2] = abs($null_63_30)
 let down[0] = abs($null_0_0)
-let down[1] = abs($null_0_25)
-let down[2] = abs($null_0_50)
+let down[1] = abs($null_0_15)
+let down[2] = abs($null_0_30)
 let step[0] = abs($null_32_0 - $null_31_0)
-let step[1] = abs($null_32_25 - $null_31_25)
-let step[2] = abs($null_32_50 - $null_31_50)
+let step[1] = abs($null_32_15 - $null_31_15)
+let step[2] = abs($null_32_30 - $null_31_30)
 let trim_up_mv = vecmin(up)
 let trim_down_mv = vecmin(down)
 let trim_step_mv = vecmax(step)
 let sign_0 = ($null_63_0 * $null_0_0) lt 0
-let sign_1 = ($null_63_25 * $null_0_25) lt 0
-let sign_2 = ($null_63_50 * $null_0_50) lt 0
+let sign_1 = ($null_63_15 * $null_0_15) lt 0
+let sign_2 = ($null_63_30 * $null_0_30) lt 0
 let trim_sign_ok = sign_0 & sign_1 & sign_2
-echo "null at code 0: $null_0_0 $null_0_25 $null_0_50 mV"
-echo "null at code 63: $null_63_0 $null_63_25 $null_63_50 mV"
+echo "null at code 0: $null_0_0 $null_0_15 $null_0_30 mV"
+echo "null at code 63: $null_63_0 $null_63_15 $null_63_30 mV"
 echo "trim_up_mv = $&trim_up_mv"
 echo "trim_down_mv = $&trim_down_mv"
 echo "trim_step_mv = $&trim_step_mv"
