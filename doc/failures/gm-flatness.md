@@ -50,5 +50,7 @@ The pair's source would have to sit about 0.14 V higher at ss_cold, which means 
 | pfet_01v8_lvt source follower ahead of each input | Its shift falls by about 0.33 V from ss_cold to ff_hot against 0.13 V for the pair, so the net drop leaves the window at ss_cold or ff_hot. A pfet_01v8 shifts 0.65 to 0.88 V, far too much. |
 | nfet_03v3_nvt pair | It sits in the substrate, so the source follows the gate with a slope of 0.84 that changes by about 1% over the range. |
 | Other tails (nfet_01v8 125/8 to 50/20, lvt 100/10 and 50/20) | g_ds of 7 to 15% of Gm in mid-range at ss_cold, and all rise alike below 0.25 V. |
+| Tail cascoded by an lvt 100/2 on the tail's own gate | g_ds falls to 0.2% of Gm in mid-range at ss_cold, but the pair needs about 0.19 V at the bottom of the range for both devices to keep 4 U_t. |
+| DTMOS 1000/1, cascoded tails, nfet_03v3_nvt cascodes (100/0.61) whose gates follow the inputs through nfet_03v3_nvt followers, 382 um of resistor | Gm flatness 0.43%, 0.42% and 0.71% at tt, ss_cold and ff_hot (plain deck, central differences), but the tail cascode keeps only 3.5 U_t and the tail 8.3 U_t at ss_cold. Each pair's well then sits on an input, and the kit's p-well to deep n-well junction puts about 0.6 pF from each input to vdd (a well of about 2200 um2). With that load the preamplifier's loop crossover fell from 25.4 to 15.7 kHz at tt. |
 
-The rows gm_flat and gm_tail_floor stay open at ss_cold. Closing them needs about 0.14 V more between vss and the bottom of the input range at ss_cold, or a pair whose current does not depend on the tail's V_DS, for example a flipped voltage follower on each side with the output copied from its shunt device. That is a change to the cell's architecture and its current budget, so it needs a decision on the plan first.
+The rows gm_flat and gm_tail_floor stay open at ss_cold. The last variant shows that the cell itself can be made flat at every corner, and that the cost lands on the preamplifier, which would have to drive about 0.6 pF more at the same crossover. The other way out is about 0.14 V more between vss and the bottom of the input range at ss_cold. Both are changes to the plan, so they need a decision there first.
