@@ -43,7 +43,7 @@ The pair's source would have to sit about 0.14 V higher at ss_cold, which means 
 
 | Variant | Result |
 |---|---|
-| Pair well tied to its gate (DTMOS), 400/1 | gm_dc gives 0.53%, 3.95% and 0.79% at tt, ss_cold and ff_hot, with the tail at 11.4, 7.5 and 14.6 U_t. The forward-biased source junction draws up to 0.37 nA from the preamplifier output at tt and 3.8 nA at ff_hot, The vertical npn of source, p-well and deep n-well, added from the kit's npn_05v5 model, changed nothing visible, but the well junction on the input (see the last row) is not in this run. |
+| Pair well tied to its gate (DTMOS), 400/1 | gm_dc gives 0.53%, 3.95% and 0.79% at tt, ss_cold and ff_hot, with the tail at 11.4, 7.5 and 14.6 U_t. The forward-biased source junction draws up to 0.37 nA from the preamplifier output at tt and 3.8 nA at ff_hot, The well junction on the input (see the last row) is not in this run. |
 | DTMOS 1000/1 | Gate-source voltage 0.235 V at ss_cold, still above the 0.20 V that the tail floor allows, with 2.5 times the gate. |
 | Pair 800/0.5 and 600/0.7 | Gm flatness 8.9% and 10.6% at ss_cold (plain deck, central differences), and 1.14% and 0.85% at ff_hot from the shorter channel at the top. |
 | Pair 1000/0.15 to 1000/0.35 | Gate-source voltage no lower than 0.296 V at ss_cold. |
@@ -51,6 +51,6 @@ The pair's source would have to sit about 0.14 V higher at ss_cold, which means 
 | nfet_03v3_nvt pair | It sits in the substrate, so the source follows the gate with a slope of 0.84 that changes by about 1% over the range. |
 | Other tails (nfet_01v8 125/8 to 50/20, lvt 100/10 and 50/20) | g_ds of 7 to 15% of Gm in mid-range at ss_cold, and all rise alike below 0.25 V. |
 | Tail cascoded by an lvt 100/2 on the tail's own gate | g_ds falls to 0.2% of Gm in mid-range at ss_cold, but the pair of devices needs about 0.19 V at the bottom of the range for each to keep 4 U_t. |
-| DTMOS 1000/1, cascoded tails, nfet_03v3_nvt cascodes (100/0.61) whose gates follow the inputs through nfet_03v3_nvt followers, 382 um of resistor | Gm flatness 0.43%, 0.42% and 0.71% at tt, ss_cold and ff_hot (plain deck, central differences), but the tail cascode keeps only 3.5 U_t and the tail 8.3 U_t at ss_cold. Each pair's well then sits on an input, and the kit's p-well to deep n-well junction puts about 0.6 pF from each input to vdd (a well of about 2200 um2). With 0.6 pF capacitors standing in for that junction (the kit's junction model gave the stability bench a false operating point), the preamplifier's loop crossover fell from 25.4 to 15.7 kHz at tt. |
+| DTMOS 1000/1, cascoded tails, nfet_03v3_nvt cascodes (100/0.61) whose gates follow the inputs through nfet_03v3_nvt followers, 382 um of resistor | Gm flatness 0.43%, 0.42% and 0.71% at tt, ss_cold and ff_hot (plain deck, central differences), but the tail cascode keeps only 3.5 U_t and the tail 8.3 U_t at ss_cold. The vertical npn of source, p-well and deep n-well, added from the kit's npn_05v5 model, changed none of these figures visibly. Each pair's well then sits on an input, and the kit's p-well to deep n-well junction puts about 0.6 pF from each input to vdd (a well of about 2200 um2). With 0.6 pF capacitors standing in for that junction (the kit's junction model gave the stability bench a false operating point), the preamplifier's loop crossover fell from 25.4 to 15.7 kHz at tt. |
 
 The rows gm_flat and gm_tail_floor stay open at ss_cold. The last variant shows that Gm itself can be held within 1% at all three corners, and that the cost lands on the preamplifier, which would have to drive about 0.6 pF more at the same crossover. The other way out is about 0.14 V more between vss and the bottom of the input range at ss_cold. Both are changes to the plan, so they need a decision there first.
