@@ -289,9 +289,11 @@ ff_hot.
        every window in its log). The injected offset outweighs the DAC in
        every window, so the walk shows the sign of the pulse pair but not
        the order of the trim bus; the code-63 zero that the bench prints
-       (zero_gm_mv, about −25 mV at every corner) shows the DAC's sign, and
-       no row holds it. The planted swap of pulse_p and pulse_n on a short
-       bench is not built yet.
+       (zero_gm_mv, about −25 mV at every corner) shows the DAC's sign.
+       ``polarity`` at every corner (row chan_polarity) holds the channel
+       core as in calibration at codes 48 and 15, so both a swapped pulse
+       pair and a reversed trim bus change the sign of its figure; the
+       planted swap of pulse_p and pulse_n in the channel top fails it.
    * - S2
      - With a loop crossover near 25 kHz and about 15 µs a level, +4 mV
        reads about 10% short and −4 mV after +4 mV about 20% short, so
@@ -324,10 +326,10 @@ ff_hot.
        part of the electrode voltage is stored on C_A during calibration,
        and the later −4 mV drives the output past its swing.
      - high
-     - Not fixed in the preamplifier yet: the short is still a shunt. The
-       channel bench keeps the electrode at vref through calibration, so
-       its gain figure does not rest on the short.
-     - ``channel`` at every corner (row channel_amp_peak, the output
-       about vref after done). The preamplifier bench of the release with
-       the electrode at +4 mV during calibration and −4 mV after is not
-       built yet.
+     - C_A's bottom plates sit on an inner node. A series switch opens
+       the electrode from it during calibration while a second switch holds
+       it at vref. The channel bench also keeps the electrode at vref
+       through calibration.
+     - ``preamp_release`` at every corner (row release_peak: electrode at
+       +4 mV through calibration and −4 mV after, output within 0.45 V of
+       vref), and ``channel`` (row channel_amp_peak).
