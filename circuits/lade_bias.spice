@@ -36,10 +36,20 @@ xp_gm2 p_gm pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.
 xp_gmc1 b_gm pb p_gm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp_gmc2 b_gm pb p_gm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* b_ifa and b_ifb, 0.25 uA each: one PMOS unit and cascode each
-xp_ifa p_ifa pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* b_ifa and b_ifb, 0.25 uA each
+* Each leg is four 4/16 units in parallel, the same W/L as the 4/4 reference unit but
+* 16 times its area, so the two paths' comparator and one-shot currents match to about
+* 1% (sigma). The units are drawn common-centroid, a b b a over b a a b.
+xp_ifa1 p_ifa pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp_ifa2 p_ifa pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp_ifa3 p_ifa pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp_ifa4 p_ifa pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp_ifb1 p_ifb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp_ifb2 p_ifb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp_ifb3 p_ifb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp_ifb4 p_ifb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 4/1 cascodes, one a leg
 xp_ifac b_ifa pb p_ifa vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp_ifb p_ifb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp_ifbc b_ifb pb p_ifb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * DAC reference
@@ -69,17 +79,17 @@ xp_dac p_dac p_dd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd
 xp_dacc b_dac n_dd p_dac vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * comparator thresholds
-* Each threshold is its own res_xhigh_po divider from vdd, 0.278 of vdd down, which is
-* vdd - 0.5 V at 1.8 V. A mirrored current into one resistor matched only to a few percent
-* between the two legs. The ratio holds over the corners and matches to the resistors'
-* own mismatch.
-* 271 um and 705 um: 2.0 and 5.2 MOhm, 0.25 uA
-xr_tha vdd vth_a vss sky130_fd_pr__res_xhigh_po_0p35 l=271
-xr_thab vth_a vss vss sky130_fd_pr__res_xhigh_po_0p35 l=705
+* Each threshold is its own res_xhigh_po divider from vdd, 5/36 of vdd down, which is
+* vdd - 0.25 V at 1.8 V. The ratio holds over the corners and the two legs match to the
+* resistors' own mismatch. The 0.69 um width keeps that near 1 mV (sigma, vth_a - vth_b);
+* at 0.35 um it was 1.7 mV, more than the comparators' offset.
+* 270 um and 1674 um: 0.85 and 5.3 MOhm, 0.29 uA
+xr_tha vdd vth_a vss sky130_fd_pr__res_xhigh_po_0p69 l=270
+xr_thab vth_a vss vss sky130_fd_pr__res_xhigh_po_0p69 l=1674
 * 36x36: about 2.6 pF to vdd, 2.3 pF at the low capacitor corner
 xc_tha vth_a vdd sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 
-xr_thb vdd vth_b vss sky130_fd_pr__res_xhigh_po_0p35 l=271
-xr_thbb vth_b vss vss sky130_fd_pr__res_xhigh_po_0p35 l=705
+xr_thb vdd vth_b vss sky130_fd_pr__res_xhigh_po_0p69 l=270
+xr_thbb vth_b vss vss sky130_fd_pr__res_xhigh_po_0p69 l=1674
 xc_thb vth_b vdd sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 .ends lade_bias
