@@ -2,22 +2,29 @@
 .subckt lade_ifc iin vth pulse vdd vss b_if
 
 * integrator
-xcint vdd iin sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8 $ 0.96 pF drawn, 1 pF with the comparator gate and switch junction
-xmrst iin rstg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resets 1 pF well inside 10 ns
+xcint vdd iin sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF drawn, 2 pF with the comparator gate and switch junction
+xmrst iin rstg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ brings 2 pF back to vdd within about 10 ns at ss_cold
 
 * bias mirror
 xmbias b_if b_if vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long unit, 0.25 uA diode
-xmtail1 tail b_if vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit 1 of 2
-xmtail2 tail b_if vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit 2 of 2, 0.5 uA in all
+xmtail1 tail b_if vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit 1 of 3
+xmtail2 tail b_if vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit 2 of 3
+xmtail3 tail b_if vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit 3 of 3, 0.75 uA in all for delay
 
 * comparator
-xmin1 d1 iin tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16 um2, 0.84 mV of threshold offset
-xmin2 o1 vth tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xmin1
-xmld1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps d1 above the tail at ss_cold, 16 um2 for offset
-xmld2 o1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmld1
+* Offset from the kit's mismatch cards: 3.356 mV um for nfet_01v8 gives 0.50 mV a device
+* at 45 um2, and 10.89 mV um for pfet_01v8_lvt gives 1.8 mV a load, divided by about 3 by
+* the loads' lower gm. A 40-seed DC run put the pair's offset at 1.1 mV (sigma) at every
+* corner. Larger loads cut it further (0.9 mV at 8/8) but add their gate charge to the
+* delay. The common mode is vdd - 0.25 V, so the pair's source sits high and the lvt
+* loads leave d1 only a few tens of mV above the tail at ss_cold while iin is at vdd.
+xmin1 d1 iin tail vss sky130_fd_pr__nfet_01v8 w=15 l=3 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 45 um2, weak inversion
+xmin2 o1 vth tail vss sky130_fd_pr__nfet_01v8 w=15 l=3 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ matches xmin1
+xmld1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt for headroom, 36 um2
+xmld2 o1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches xmld1
 
 * level restore
-xmfp fire o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt trips early, l=1 keeps ff_hot leakage near 1 nA
+xmfp fire o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt trips early, l=0.7 leaks about 9 nA at ff_hot
 xmfn fire b_if vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.25 uA pull-down, idle at zero
 
 * sharpen fire
