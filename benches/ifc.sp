@@ -28,7 +28,7 @@ isink cas_src 0 dc 0.5u
 
 .control
 set num_threads=1
-save v(pulse) v(vth) v(vdd) i(vifc) i(vbif)
+save v(pulse) v(vth) v(vth_b) v(vdd) v(iin) v(bif) i(vifc) i(vbif)
 let currents = vector(3)
 let currents[0] = 0.26e-6
 let currents[1] = 0.5e-6
@@ -36,6 +36,10 @@ let currents[2] = 0.74e-6
 let periods = vector(3)
 let supply = vector(3)
 let thresholds = vector(3)
+let lowest = vector(3)
+let levels = vector(3)
+let others = vector(3)
+let biases = vector(3)
 let k = 0
 repeat 3
   let icur = currents[k]
@@ -48,16 +52,29 @@ repeat 3
   meas tran ibias avg i(vbif) from=tfirst to=tlast
   meas tran vthavg avg v(vth) from=tfirst to=tlast
   meas tran vddavg avg v(vdd) from=tfirst to=tlast
+  meas tran iinmin min v(iin) from=tfirst to=tlast
+  meas tran vthbavg avg v(vth_b) from=tfirst to=tlast
+  meas tran bifavg avg v(bif) from=tfirst to=tlast
   let span = tlast - tfirst
   let draw = ibias - iavg
   let drop = vddavg - vthavg
   set drop_run = $&drop
+  let low = vddavg - iinmin
+  let dropb = vddavg - vthbavg
+  set low_run = $&low
+  set level_run = $&iinmin
+  set dropb_run = $&dropb
+  set bif_run = $&bifavg
   set span_run = $&span
   set draw_run = $&draw
   setplot const
   let periods[k] = $span_run/4
   let supply[k] = $draw_run
   let thresholds[k] = $drop_run
+  let lowest[k] = $low_run
+  let levels[k] = $level_run
+  let others[k] = $dropb_run
+  let biases[k] = $bif_run
   let k = k + 1
 end
 
@@ -77,5 +94,18 @@ echo "ifc_tdead_ns = $&ifc_tdead_ns"
 echo "ifc_cv_pc = $&ifc_cv_pc"
 echo "ifc_idd_ua = $&ifc_idd_ua"
 echo "ifc_vth_v = $&ifc_vth_v"
+
+* lowest integrator level, comparator overshoot included, below vdd and above vss
+let ifc_vmin_drop_v = vecmax(lowest)
+let ifc_vmin_v = vecmin(levels)
+echo "ifc_vmin_drop_v = $&ifc_vmin_drop_v"
+echo "ifc_vmin_v = $&ifc_vmin_v"
+
+* res_xhigh_po can settle into a false operating point, so check both thresholds and the bias
+let vth_ok = (vecmin(thresholds) gt 0.2) & (vecmax(thresholds) lt 0.3)
+let vthb_ok = (vecmin(others) gt 0.2) & (vecmax(others) lt 0.3)
+let bif_ok = (vecmin(biases) gt 0.3) & (vecmax(biases) lt 1.2)
+let ifc_nodes_ok = vth_ok & vthb_ok & bif_ok
+echo "ifc_nodes_ok = $&ifc_nodes_ok"
 .endc
 .end
