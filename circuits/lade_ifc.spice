@@ -12,12 +12,13 @@ xmtail2 tail b_if vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.5
 xmtail3 tail b_if vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit 3 of 3, 0.75 uA in all for delay
 
 * comparator
-* Offset from the kit's mismatch cards: 3.356 mV um for nfet_01v8 gives 0.50 mV a device
-* at 45 um2, and 10.89 mV um for pfet_01v8_lvt gives 1.8 mV a load, divided by about 3 by
-* the loads' lower gm. A 40-seed DC run put the pair's offset at 1.1 mV (sigma) at every
-* corner. Larger loads cut it further (0.9 mV at 8/8) but add their gate charge to the
-* delay. The common mode is vdd - 0.25 V, so the pair's source sits high and the lvt
-* loads leave d1 only a few tens of mV above the tail at ss_cold while iin is at vdd.
+* Offset, from the kit's mismatch cards: 3.356 mV um for nfet_01v8 is 0.50 mV a device at
+* 45 um2 (0.71 mV for the pair), and 10.89 mV um for pfet_01v8_lvt is 1.8 mV a load, about
+* 1.2 mV at the input after the loads' gm ratio. A 120-seed DC run at tt gave 1.4 mV (sigma)
+* for the whole comparator. Longer loads leave no headroom at ss_cold and larger ones add
+* their gate charge to the delay.
+* The common mode is vdd - 0.25 V, so the pair's source sits high and the lvt loads leave d1
+* only a few tens of mV above the tail at ss_cold while iin is at vdd.
 xmin1 d1 iin tail vss sky130_fd_pr__nfet_01v8 w=15 l=3 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 45 um2, weak inversion
 xmin2 o1 vth tail vss sky130_fd_pr__nfet_01v8 w=15 l=3 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ matches xmin1
 xmld1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt for headroom, 36 um2
