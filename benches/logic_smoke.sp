@@ -15,11 +15,11 @@ vssb vssb 0 0
 * bias stand-ins, kept simple because the bench is long
 ibifa vdd b_ifa 0.25u
 ibifb vdd b_ifb 0.25u
-vtha vdd vth_a_src 0.5
-rtha vth_a_src vth_a 1.5meg
+vtha vdd vth_a_src 0.25
+rtha vth_a_src vth_a 730k
 ctha vth_a vdd 2.6p
-vthb vdd vth_b_src 0.5
-rthb vth_b_src vth_b 1.5meg
+vthb vdd vth_b_src 0.25
+rthb vth_b_src vth_b 730k
 cthb vth_b vdd 2.6p
 
 * converter paths, sinks through bench cascodes
