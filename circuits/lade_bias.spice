@@ -37,17 +37,17 @@ xp_gmc1 b_gm pb p_gm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=
 xp_gmc2 b_gm pb p_gm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * b_ifa and b_ifb, 0.25 uA each
-* Each leg is four 4/16 units in parallel, the same W/L as the 4/4 reference unit but
-* 16 times its area, so the two paths' comparator and one-shot currents match to about
-* 1% (sigma). The units are drawn common-centroid, a b b a over b a a b.
-xp_ifa1 p_ifa pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp_ifa2 p_ifa pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp_ifa3 p_ifa pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp_ifa4 p_ifa pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp_ifb1 p_ifb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp_ifb2 p_ifb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp_ifb3 p_ifb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp_ifb4 p_ifb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Each leg is four 4.75/16 units in parallel, 19 times the reference unit's area, so the
+* two paths' comparator and one-shot currents match to about 1% (sigma). At 4/16 the long
+* units gave only 0.22 uA. The units are drawn common-centroid, a b b a over b a a b.
+xp_ifa1 p_ifa pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.75 l=16 ad=1.38 as=1.38 pd=10.08 ps=10.08
+xp_ifa2 p_ifa pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.75 l=16 ad=1.38 as=1.38 pd=10.08 ps=10.08
+xp_ifa3 p_ifa pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.75 l=16 ad=1.38 as=1.38 pd=10.08 ps=10.08
+xp_ifa4 p_ifa pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.75 l=16 ad=1.38 as=1.38 pd=10.08 ps=10.08
+xp_ifb1 p_ifb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.75 l=16 ad=1.38 as=1.38 pd=10.08 ps=10.08
+xp_ifb2 p_ifb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.75 l=16 ad=1.38 as=1.38 pd=10.08 ps=10.08
+xp_ifb3 p_ifb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.75 l=16 ad=1.38 as=1.38 pd=10.08 ps=10.08
+xp_ifb4 p_ifb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.75 l=16 ad=1.38 as=1.38 pd=10.08 ps=10.08
 * 4/1 cascodes, one a leg
 xp_ifac b_ifa pb p_ifa vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp_ifbc b_ifb pb p_ifb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
