@@ -12,7 +12,11 @@ init holds both element gates at vss. At the end of calibration the logic drops 
 
 ## Converter thresholds
 
-vth_a and vth_b are each a res_xhigh_po divider from vdd with its own 2 pF decoupling to vdd, instead of a mirrored current into a resistor. They sit at vdd - 0.500 V at tt, vdd - 0.458 V at ss_cold and vdd - 0.541 V at ff_hot.
+vth_a and vth_b are each a res_xhigh_po_0p69 divider from vdd at 5/36 of vdd, with its own 2.3 pF of decoupling to vdd, instead of a mirrored current into a resistor. They sit at vdd - 0.249 V at tt, vdd - 0.228 V at ss_cold and vdd - 0.270 V at ff_hot (ifc bench, 2026-12-21). The wider resistor halves the mismatch between the two thresholds against the 0.35 um one.
+
+## Converter dead time and comparator offset
+
+At the half swing the ramp into the comparator is half as steep, and the comparator sized for offset is slower. The dead time is 128 to 140 ns over the corners instead of the plan's 93 to 108 ns, which lowers the conversion gain by about 6%, and the comparator's offset is about 1.4 mV (sigma) instead of 0.5 mV, because the PMOS loads dominate it. The trim covers the larger offset. The reasons and the variants tried are in the failure notes on the converter.
 
 ## Channel pins
 
