@@ -1,38 +1,60 @@
-* lade_gm: degenerated lvt pair, sinking, with cascoded outputs
+* lade_gm: degenerated DTMOS pair, sinking, with cascoded tails and bootstrapped cascodes
 .subckt lade_gm inp inn outp outn vdd vss b_gm
 
 * tail mirror
 * 100/10: same device as the tails, 0.5 uA from b_gm
 xn_diode b_gm b_gm vss vss sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
 * 100/10: 1000 um2 each for 0.5% current matching, weak inversion
-xn_tailp sp b_gm vss vss sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
-xn_tailn sn b_gm vss vss sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
+xn_tailp tp b_gm vss vss sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
+xn_tailn tn b_gm vss vss sky130_fd_pr__nfet_01v8 w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
+
+* tail cascodes
+* 1000/1 in 20 fingers, on the tails' gate: the same device type as the tail at 100 times its W/L,
+* so the tail keeps about 4 U_t at every corner and the rest of the stack goes to the cascode.
+xn_tcasp sp b_gm tp vss sky130_fd_pr__nfet_01v8 w=1000 l=1 nf=20 ad=290 as=290 pd=1011.6 ps=1111.6
+xn_tcasn sn b_gm tn vss sky130_fd_pr__nfet_01v8 w=1000 l=1 nf=20 ad=290 as=290 pd=1011.6 ps=1111.6
 
 * input pair and degeneration
-* Each pair device sits in its own p-well on deep n-well, tied to its source, so the source
-* follows the gate with unit slope and body effect does not bend Gm over the input range.
-* 400/1: deep weak inversion, V_GS near 0.31 V at ss_cold, so the lowest input leaves 0.12 V on the tail
-xn_inp dp inp sp sp sky130_fd_pr__nfet_01v8_lvt w=400 l=1 ad=116 as=116 pd=800.58 ps=800.58
-xn_inn dn inn sn sn sky130_fd_pr__nfet_01v8_lvt w=400 l=1 ad=116 as=116 pd=800.58 ps=800.58
-* 401 um: 2.95 MOhm, so Gm is 0.68 uS with the tails' output conductance
-xr_deg sp sn vss sky130_fd_pr__res_xhigh_po_0p35 l=401
+* Each pair device has its p-well tied to its gate (DTMOS), which lowers its gate-source drop to
+* 0.23 V at ss_cold and leaves the tail stack 0.19 V at the bottom of the input range.
+* 1000/1 in 20 fingers of 50 um: the smallest pair that leaves both tail devices 4 U_t at ss_cold
+xn_inp dp inp sp inp sky130_fd_pr__nfet_01v8_lvt w=1000 l=1 nf=20 ad=290 as=290 pd=1011.6 ps=1111.6
+xn_inn dn inn sn inn sky130_fd_pr__nfet_01v8_lvt w=1000 l=1 nf=20 ad=290 as=290 pd=1011.6 ps=1111.6
+* 382 um: 2.81 MOhm, Gm 0.68 uS at tt
+xr_deg sp sn vss sky130_fd_pr__res_xhigh_po_0p35 l=382
 
 * output cascodes
-* 40/0.5: weak inversion, small gate-source drop. Each sits in its own p-well on deep n-well,
-* tied to its source like the pair, so its drop does not grow with the 1.2 V it stands on.
-xn_casp outp cg dp dp sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xn_casn outn cg dn dn sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* Native devices, whose gates follow the inputs, so the pair's drain follows its source and
+* the pair keeps 6 U_t at the top of the range at every corner.
+* 100/0.61: weak inversion, gate-source drop near zero
+xn_casp outp gp dp vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.61 ad=29 as=29 pd=200.58 ps=200.58
+xn_casn outn gn dn vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.61 ad=29 as=29 pd=200.58 ps=200.58
 
-* cascode gate
-* The pair's drain must clear its highest source by 6 U_t and stay 4 U_t under the integrators'
-* lowest level (vdd - 0.30 V). That window sits lower at the slow, cold corner and higher at the
-* fast, hot one, so the gate is a third of (vdd - two diodes) below vdd, which follows it.
-* 248 um and 526 um: 1.8 and 3.9 MOhm, about 90 nA
-xr_cgt vdd cg vss sky130_fd_pr__res_xhigh_po_0p35 l=248
-xr_cgb cg n_cgd vss sky130_fd_pr__res_xhigh_po_0p35 l=526
-* 1/4: two diodes at about 100 nA
-xn_cgd1 n_cgd n_cgd n_cgm vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn_cgd2 n_cgm n_cgm vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 22x22: about 1 pF, holds the shared gate against integrator resets
-xc_cg cg vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* cascode gate followers
+* 40/0.61 native at 50 nA: output 40 to 165 mV above a mid-range input from ss_cold to ff_hot
+xn_folp vdd inp gp vss sky130_fd_pr__nfet_03v3_nvt w=40 l=0.61 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xn_foln vdd inn gn vss sky130_fd_pr__nfet_03v3_nvt w=40 l=0.61 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* 10/10: a tenth of the tail current
+xn_sinkp gp b_gm vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xn_sinkn gn b_gm vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* pair wells
+* Each pair device sits in a p-well of 36.2 x 54 um (the 20 fingers and a 2 um tap ring) in its
+* own deep n-well. The deep n-well is tied to that side's follower output, which sits just above
+* the input, so the p-well junction is bootstrapped and its deep n-well junction loads the follower.
+* The kit's pw2dn subcircuit carries a series resistance of 900e-12 ohm / area, which in ngspice
+* turns rounding error into tens of uA of junction current away from 0 V and gives false operating
+* points. We model the junction with the kit's pw2dn parameters and no series resistance instead,
+* as the kit's own pw2dn_noresistor model does.
+.model pwell_dnwell d level=3 tlevc=1 area=1e12
++ cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758
++ cjsw={3.743e-010*1e-6*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348
++ cta=0.0016157 ctp=0.0008 tpb=0.0025003 tphp=0.001675
++ js=1.4693e-017 jsw=7.41e-018 n=1.0791 rs=0 ik={2.08e-009/1e-12}
++ bv={16.38/(1+0.3*(sw_func_pw_dnw_cj-1))} ibv=0.00106 trs=0 eg=1.17 xti=3.0 tref=30
+d_wellp inp gp pwell_dnwell area=1954 pj=180
+d_welln inn gn pwell_dnwell area=1954 pj=180
+* deep n-well 2.5 um beyond the p-well on every side
+xd_dnwellp vss gp sky130_fd_pr__model__parasitic__diode_ps2dn area=2430 perim=200
+xd_dnwelln vss gn sky130_fd_pr__model__parasitic__diode_ps2dn area=2430 perim=200
 .ends lade_gm
