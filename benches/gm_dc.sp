@@ -33,8 +33,12 @@ set vreference = "$&vreference"
 set ut = "$&ut"
 echo "temperature $&kelvin K"
 
-* res_xhigh_po can settle into a false operating point, so check the bias nodes
-let gm_nodes_ok = (v(b_gm) ge 0.2) & (v(b_gm) le 0.8) & (v(xgm.cg) ge 0.5 * vsupply) & (v(xgm.cg) le vsupply) & (v(xgm.sp) gt 0.05) & (v(xgm.sp) lt vreference)
+* A false operating point shows as bias nodes off their levels or as current drawn from the inputs
+* (tens of uA through the kit's pw2dn junction with its series resistance).
+let inp_na = 1e9 * abs(i(vinp))
+let inn_na = 1e9 * abs(i(vinn))
+let gm_nodes_ok = (v(b_gm) ge 0.2) & (v(b_gm) le 0.8) & (v(xgm.tp) gt 0.05) & (v(xgm.tp) lt 0.3) & (v(xgm.sp) gt v(xgm.tp)) & (v(xgm.sp) lt vreference) & (v(xgm.gp) gt vreference - 0.1) & (v(xgm.gp) lt vreference + 0.3) & (inp_na lt 20) & (inn_na lt 20)
+echo "input currents $&inp_na nA and $&inn_na nA"
 echo "gm_nodes_ok = $&gm_nodes_ok"
 
 let sweep_low = vreference - 0.45
@@ -56,26 +60,27 @@ foreach drop 30 0
   let gm_span = gm[5,85]
   let flat = 100 * vecmax(abs(gm_span / gm_zero - 1))
 
-  let vds_tailp = v(xgm.sp)
-  let vds_tailn = v(xgm.sn)
+  let vds_tailp = v(xgm.tp)
+  let vds_tailn = v(xgm.tn)
+  let vds_tcasp = v(xgm.sp) - v(xgm.tp)
+  let vds_tcasn = v(xgm.sn) - v(xgm.tn)
   let vds_inp = v(xgm.dp) - v(xgm.sp)
   let vds_inn = v(xgm.dn) - v(xgm.sn)
   let vds_casp = v(outp) - v(xgm.dp)
   let vds_casn = v(outn) - v(xgm.dn)
-  let vds_diode = v(b_gm)
-  let vds_cgd1 = v(xgm.n_cgd) - v(xgm.n_cgm)
-  let vds_cgd2 = v(xgm.n_cgm)
-  let min_tailp = vecmin(vds_tailp[5,85])
-  let min_tailn = vecmin(vds_tailn[5,85])
+  let vds_folp = v(vdd) - v(xgm.gp)
+  let vds_foln = v(vdd) - v(xgm.gn)
+  let min_stackp = vecmin(v(xgm.sp)[5,85])
+  let min_stackn = vecmin(v(xgm.sn)[5,85])
   let min_inp = vecmin(vds_inp[5,85])
   let min_inn = vecmin(vds_inn[5,85])
   let min_casp = vecmin(vds_casp[5,85])
   let min_casn = vecmin(vds_casn[5,85])
 
-  * floors by device group; the swept side sets the tail's at the bottom and the pair's at the top
+  * floors by device group; the swept side sets the tail stack's at the bottom and the pair's at the top
   let sides = vector(2)
-  let sides[0] = min_tailp
-  let sides[1] = min_tailn
+  let sides[0] = min_stackp
+  let sides[1] = min_stackn
   let tail_ut = vecmin(sides) / $ut
   let sides[0] = min_inp
   let sides[1] = min_inn
@@ -84,17 +89,29 @@ foreach drop 30 0
   let sides[1] = min_casn
   let cascode_ut = vecmin(sides) / $ut
 
-  let minima = vector(9)
-  let minima[0] = min_tailp
-  let minima[1] = min_tailn
-  let minima[2] = min_inp
-  let minima[3] = min_inn
-  let minima[4] = min_casp
-  let minima[5] = min_casn
-  let minima[6] = vecmin(vds_diode[5,85])
-  let minima[7] = vecmin(vds_cgd1[5,85])
-  let minima[8] = vecmin(vds_cgd2[5,85])
+  let minima = vector(13)
+  let minima[0] = vecmin(vds_tailp[5,85])
+  let minima[1] = vecmin(vds_tailn[5,85])
+  let minima[2] = vecmin(vds_tcasp[5,85])
+  let minima[3] = vecmin(vds_tcasn[5,85])
+  let minima[4] = min_inp
+  let minima[5] = min_inn
+  let minima[6] = min_casp
+  let minima[7] = min_casn
+  let minima[8] = vecmin(v(b_gm)[5,85])
+  let minima[9] = vecmin(vds_folp[5,85])
+  let minima[10] = vecmin(vds_foln[5,85])
+  let minima[11] = vecmin(v(xgm.gp)[5,85])
+  let minima[12] = vecmin(v(xgm.gn)[5,85])
   let vds_ut = vecmin(minima) / $ut
+
+  * forward bias of the pair wells to their deep n-wells and to the drains, and input current
+  let well_gap = v(inn) - v(xgm.gn)
+  let drain_gap = v(inn) - v(xgm.dn)
+  let input_current = abs(i(vinn))
+  let well_fwd = 1e3 * vecmax(well_gap[5,85])
+  let drain_fwd = 1e3 * vecmax(drain_gap[5,85])
+  let input_max = 1e9 * vecmax(input_current[5,85])
   let gm_zero_us = 1e6 * gm_zero
   set gm_{$drop} = "$&gm_zero_us"
   set flat_{$drop} = "$&flat"
@@ -103,8 +120,9 @@ foreach drop 30 0
   set pair_{$drop} = "$&pair_ut"
   set cascode_{$drop} = "$&cascode_ut"
   echo "at vdd - 0.$drop V: Gm $&gm_zero_us uS, flatness $&flat %, smallest V_DS $&vds_ut U_t"
-  echo "  V_DS minima (V): tails $&min_tailp $&min_tailn, pair $&min_inp $&min_inn, cascodes $&min_casp $&min_casn"
-  echo "  in U_t: tail $&tail_ut, pair $&pair_ut, cascode $&cascode_ut"
+  echo "  V_DS minima (V): tail stacks $&min_stackp $&min_stackn, pair $&min_inp $&min_inn, cascodes $&min_casp $&min_casn"
+  echo "  forward bias (mV): well to deep n-well $&well_fwd, well to drain $&drain_fwd; input current up to $&input_max nA"
+  echo "  in U_t: tail stack $&tail_ut, pair $&pair_ut, cascode $&cascode_ut"
 end
 
 * Gm at the converter's lowest level; flatness and floors, the worse of the two levels
