@@ -37,7 +37,7 @@ echo "temperature $&kelvin K"
 * (tens of uA through the kit's pw2dn junction with its series resistance).
 let inp_na = 1e9 * abs(i(vinp))
 let inn_na = 1e9 * abs(i(vinn))
-let gm_nodes_ok = (v(b_gm) ge 0.2) & (v(b_gm) le 0.8) & (v(xgm.tp) gt 0.05) & (v(xgm.tp) lt 0.3) & (v(xgm.sp) gt v(xgm.tp)) & (v(xgm.sp) lt vreference) & (v(xgm.gp) gt vreference - 0.1) & (v(xgm.gp) lt vreference + 0.3) & (inp_na lt 20) & (inn_na lt 20)
+let gm_nodes_ok = (v(b_gm) ge 0.2) & (v(b_gm) le 0.8) & (v(xgm.tp) gt 0.05) & (v(xgm.tp) lt 0.3) & (v(xgm.sp) gt v(xgm.tp)) & (v(xgm.sp) lt vreference) & (v(xgm.dp) gt vreference - 0.1) & (v(xgm.dp) lt vreference + 0.3) & (inp_na lt 20) & (inn_na lt 20)
 echo "input currents $&inp_na nA and $&inn_na nA"
 echo "gm_nodes_ok = $&gm_nodes_ok"
 
@@ -68,8 +68,6 @@ foreach drop 30 0
   let vds_inn = v(xgm.dn) - v(xgm.sn)
   let vds_casp = v(outp) - v(xgm.dp)
   let vds_casn = v(outn) - v(xgm.dn)
-  let vds_folp = v(vdd) - v(xgm.gp)
-  let vds_foln = v(vdd) - v(xgm.gn)
   let min_stackp = vecmin(v(xgm.sp)[5,85])
   let min_stackn = vecmin(v(xgm.sn)[5,85])
   let min_inp = vecmin(vds_inp[5,85])
@@ -89,7 +87,7 @@ foreach drop 30 0
   let sides[1] = min_casn
   let cascode_ut = vecmin(sides) / $ut
 
-  let minima = vector(13)
+  let minima = vector(9)
   let minima[0] = vecmin(vds_tailp[5,85])
   let minima[1] = vecmin(vds_tailn[5,85])
   let minima[2] = vecmin(vds_tcasp[5,85])
@@ -99,18 +97,12 @@ foreach drop 30 0
   let minima[6] = min_casp
   let minima[7] = min_casn
   let minima[8] = vecmin(v(b_gm)[5,85])
-  let minima[9] = vecmin(vds_folp[5,85])
-  let minima[10] = vecmin(vds_foln[5,85])
-  let minima[11] = vecmin(v(xgm.gp)[5,85])
-  let minima[12] = vecmin(v(xgm.gn)[5,85])
   let vds_ut = vecmin(minima) / $ut
 
-  * forward bias of the pair wells to their deep n-wells and to the drains, and input current
-  let well_gap = v(inn) - v(xgm.gn)
-  let drain_gap = v(inn) - v(xgm.dn)
+  * forward bias of the pair's well to its drain and deep n-well, and input current
+  let well_gap = v(inn) - v(xgm.dn)
   let input_current = abs(i(vinn))
   let well_fwd = 1e3 * vecmax(well_gap[5,85])
-  let drain_fwd = 1e3 * vecmax(drain_gap[5,85])
   let input_max = 1e9 * vecmax(input_current[5,85])
   let gm_zero_us = 1e6 * gm_zero
   set gm_{$drop} = "$&gm_zero_us"
@@ -121,7 +113,7 @@ foreach drop 30 0
   set cascode_{$drop} = "$&cascode_ut"
   echo "at vdd - 0.$drop V: Gm $&gm_zero_us uS, flatness $&flat %, smallest V_DS $&vds_ut U_t"
   echo "  V_DS minima (V): tail stacks $&min_stackp $&min_stackn, pair $&min_inp $&min_inn, cascodes $&min_casp $&min_casn"
-  echo "  forward bias (mV): well to deep n-well $&well_fwd, well to drain $&drain_fwd; input current up to $&input_max nA"
+  echo "  well forward bias up to $&well_fwd mV, input current up to $&input_max nA"
   echo "  in U_t: tail stack $&tail_ut, pair $&pair_ut, cascode $&cascode_ut"
 end
 

@@ -1,4 +1,4 @@
-* lade_gm: degenerated DTMOS pair, sinking, with cascoded tails and bootstrapped cascodes
+* lade_gm: degenerated DTMOS pair, sinking, with cascoded tails and input-driven cascodes
 .subckt lade_gm inp inn outp outn vdd vss b_gm
 
 * tail mirror
@@ -24,24 +24,20 @@ xn_inn dn inn sn inn sky130_fd_pr__nfet_01v8_lvt w=1000 l=1 nf=20 ad=290 as=290 
 xr_deg sp sn vss sky130_fd_pr__res_xhigh_po_0p35 l=382
 
 * output cascodes
-* Native devices, whose gates follow the inputs, so the pair's drain follows its source and
+* Native devices with their gates on the inputs, so the pair's drain follows its source and
 * the pair keeps 6 U_t at the top of the range at every corner.
-* 100/0.61: weak inversion, gate-source drop near zero
-xn_casp outp gp dp vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.61 ad=29 as=29 pd=200.58 ps=200.58
-xn_casn outn gn dn vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.61 ad=29 as=29 pd=200.58 ps=200.58
-
-* cascode gate followers
-* 40/0.61 native at 50 nA: output 40 to 165 mV above a mid-range input from ss_cold to ff_hot
-xn_folp vdd inp gp vss sky130_fd_pr__nfet_03v3_nvt w=40 l=0.61 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xn_foln vdd inn gn vss sky130_fd_pr__nfet_03v3_nvt w=40 l=0.61 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* 10/10: a tenth of the tail current
-xn_sinkp gp b_gm vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xn_sinkn gn b_gm vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 2 x 100/0.61 per side (100 um is the widest native device the models take): weak inversion,
+* gate-source drop 56 mV at ss_cold to -60 mV at ff_hot at the top of the range
+xn_casp1 outp inp dp vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.61 ad=29 as=29 pd=200.58 ps=200.58
+xn_casp2 outp inp dp vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.61 ad=29 as=29 pd=200.58 ps=200.58
+xn_casn1 outn inn dn vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.61 ad=29 as=29 pd=200.58 ps=200.58
+xn_casn2 outn inn dn vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.61 ad=29 as=29 pd=200.58 ps=200.58
 
 * pair wells
 * Each pair device sits in a p-well of 36.2 x 54 um (the 20 fingers and a 2 um tap ring) in its
-* own deep n-well. The deep n-well is tied to that side's follower output, which sits just above
-* the input, so the p-well junction is bootstrapped and its deep n-well junction loads the follower.
+* own deep n-well. The deep n-well is tied to the pair's drain, which stays within 56 mV below the
+* input at the top of the range and above it elsewhere, so the p-well junction is bootstrapped and
+* the deep n-well junction loads the drain instead of the input.
 * The kit's pw2dn subcircuit carries a series resistance of 900e-12 ohm / area, which in ngspice
 * turns rounding error into tens of uA of junction current away from 0 V and gives false operating
 * points. We model the junction with the kit's pw2dn parameters and no series resistance instead,
@@ -52,9 +48,9 @@ xn_sinkn gn b_gm vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.5
 + cta=0.0016157 ctp=0.0008 tpb=0.0025003 tphp=0.001675
 + js=1.4693e-017 jsw=7.41e-018 n=1.0791 rs=0 ik={2.08e-009/1e-12}
 + bv={16.38/(1+0.3*(sw_func_pw_dnw_cj-1))} ibv=0.00106 trs=0 eg=1.17 xti=3.0 tref=30
-d_wellp inp gp pwell_dnwell area=1954 pj=180
-d_welln inn gn pwell_dnwell area=1954 pj=180
+d_wellp inp dp pwell_dnwell area=1954 pj=180
+d_welln inn dn pwell_dnwell area=1954 pj=180
 * deep n-well 2.5 um beyond the p-well on every side
-xd_dnwellp vss gp sky130_fd_pr__model__parasitic__diode_ps2dn area=2430 perim=200
-xd_dnwelln vss gn sky130_fd_pr__model__parasitic__diode_ps2dn area=2430 perim=200
+xd_dnwellp vss dp sky130_fd_pr__model__parasitic__diode_ps2dn area=2430 perim=200
+xd_dnwelln vss dn sky130_fd_pr__model__parasitic__diode_ps2dn area=2430 perim=200
 .ends lade_gm
