@@ -20,3 +20,7 @@ The integrators now stop at vdd - 0.30 V, and the floors are 6 U_t for the pair 
 The first three lines come from `signoff sim signoff/lade.toml gm_dc` at each corner on 2026-12-21, the last from a plain ngspice copy of that deck with the ff_hot models at 1.65 V. The window at that crossing is only about 0.4 U_t wider than the two floors together, so the gate has no spare there.
 
 The plan suggests a replica of tail and pair biased near vref + 0.4 V for this gate. We kept the divider because it already lands inside the window at all four points, and because it needs no current source and no connection to inp, which the channel holds 0.3 V low during calibration.
+
+## Replaced in attempt 4
+
+The present cell has no cascode gate divider. Its output cascodes are native devices with their gates on the inputs, so the pair's drain follows the input rather than sitting a fixed fraction below vdd (see the note on transconductor flatness). The reason for avoiding inp no longer holds in the same way: the 0.3 V that the channel puts on inp during calibration is the mirror image of inn at vref - 0.3 V with inp at vref, which gm_dc covers. The channel bench itself was not run with this cell.
