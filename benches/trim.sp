@@ -45,7 +45,7 @@ let sweep_high = vreference + 0.04
 set sweep_low = "$&sweep_low"
 set sweep_high = "$&sweep_high"
 
-* res_xhigh_po can settle into a false operating point, so check the bias nodes
+* A false operating point of res_xhigh_po or of the well junctions shows in the bias nodes or the input current
 let gm_ok = (v(b_gm) ge 0.2) & (v(b_gm) le 0.8) & (v(xgm.tp) gt 0.05) & (v(xgm.tp) lt 0.3) & (v(xgm.dp) gt vreference - 0.1) & (v(xgm.dp) lt vreference + 0.3) & (abs(i(vinn)) lt 20e-9)
 let dac_ok = (v(b_dac) ge 0.2) & (v(b_dac) le 0.8) & (v(xbias.n_rep) gt 0.02) & (v(xbias.n_rep) lt 0.3)
 let trim_nodes_ok = gm_ok & dac_ok
