@@ -41,7 +41,7 @@ Attempts 1, 2 and 4 come from `signoff sim signoff/lade.toml gm_dc` at each corn
 
 With a single tail the floor was 9.5 U_t on that device. The tail is now a stack, and the row measures the voltage V across the whole stack.
 
-In weak inversion, with both bodies on vss, the EKV model gives the stack current as I_s (1 - exp(-V/U_t)), the same as for one device across V, however V is split between the two. The stack's output conductance is then (I/U_t) exp(-V/U_t). On the swept side it adds straight to Gm, so keeping it within 0.3% of Gm needs V >= U_t ln(I/(0.003 Gm U_t)). With I between 0.47 and 0.48 uA that is 9.1, 9.3 and 8.8 U_t at tt, ss_cold and ff_hot. The cascode removes the drain-induced part of the tail's output conductance, which in attempt 3 was 7% of Gm in mid-range, but not this exponential part.
+In weak inversion, with both bodies on vss, the EKV model gives the stack current as I_s (1 - exp(-V/U_t)), the same as for one device across V, however V is split between the two. The stack's output conductance is then (I/U_t) exp(-V/U_t). On the swept side it adds straight to Gm, so keeping it within 0.3% of Gm needs V >= U_t ln(I/(0.003 Gm U_t)). With I between 0.47 and 0.49 uA that is 9.1, 9.3 and 8.8 U_t at tt, ss_cold and ff_hot. The cascode removes the drain-induced part of the tail's output conductance, which in attempt 3 was 7% of Gm in mid-range, but not this exponential part.
 
 We checked the number on the drawn stack with the kit's models (a plain .dc of the stack fed from b_gm, reading the rise of its output conductance above its value at the mid-range source voltage). The rise reaches 0.3% of Gm at 9.4, 10.3 and 8.4 U_t. The row takes the largest, 10.3 U_t.
 
