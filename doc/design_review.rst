@@ -73,8 +73,11 @@ vref through calibration (see S1, S2 and S5), and fits its time limit.
        ±0.4 V linear range is lost on one side.
      - high
      - nfet_01v8_lvt pair sinking from vdd-referenced integrators,
-       NMOS-input comparators, sinking DAC units.
-     - ``gm_dc`` at every corner (rows gm_flat_pct and gm_vds_min_ut).
+       NMOS-input comparators, sinking DAC units. The pair's wells sit on
+       its gates (DTMOS), which lowers its gate-source drop to 0.23 V at
+       ss_cold.
+     - ``gm_dc`` at every corner (rows gm_flat, gm_headroom and the three
+       floors).
    * - R6
      - A plain .dc of the trim path has no DC path at the integrator
        nodes, so the outputs float to a rail.
@@ -308,11 +311,15 @@ ff_hot.
        9.5 U_t at the bottom of the range and the pair 6 U_t at the top,
        which at ff, 70 C and 1.65 V leaves 0 to 90 mV.
      - medium
-     - Not fixed yet. The floors of 9.5, 6 and 4 U_t and a cascode gate
-       from a replica of tail and pair are the plan's fix.
-     - ``gm_dc`` at every corner (rows gm_flat and gm_headroom, the
-       latter at the old 4 U_t floor). gm_flat is missed and listed; the
-       three floors are not rows yet, and the crossing is not run.
+     - The pair's wells sit on its gates, the tails are cascoded, and the
+       output cascodes take their gates from the inputs, so the pair's
+       drain follows its source. For a cascoded tail the floor applies to
+       the whole stack (10.3 U_t, from the kit's models at ss_cold); the
+       pair keeps 6 U_t and the cascode 4 U_t.
+     - ``gm_dc`` at every corner (rows gm_flat, gm_tail_floor,
+       gm_pair_floor, gm_cascode_floor and gm_headroom). gm_flat is met
+       at every corner; the tail stack keeps 8.3 U_t at ss_cold and is
+       listed. The crossing is in the crossing runs.
    * - S4
      - Against a 0.25 V swing each mV of threshold difference is 0.4% of
        rate, and the first-cut comparators give about 3.5 mV σ.

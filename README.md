@@ -14,7 +14,7 @@ LADE is one ECG and EEG read-out channel for a wearable patch SoC on SKY130. An 
 |---|---|---|
 | lade_bias | circuits/lade_bias.spice | cascoded mirror tree from iref, separate converter thresholds, DAC reference from a fixed voltage over a replica of the degeneration resistor |
 | lade_preamp | circuits/lade_preamp.spice | C_A = 100 pF, C_B = 1 pF, PMOS-input folded-cascode OTA, bounded pseudo-resistor biased from iptat through a replica, init and short switches |
-| lade_gm | circuits/lade_gm.spice | nfet_01v8_lvt pair in weak inversion with res_xhigh_po degeneration and cascoded sinking outputs |
+| lade_gm | circuits/lade_gm.spice | nfet_01v8_lvt pair with each well on its gate, in weak inversion, with res_xhigh_po degeneration, cascoded tails and sinking outputs cascoded from the inputs |
 | lade_dac | circuits/lade_dac.spice | 6-bit binary-weighted sinking units, one instance per unit |
 | lade_ifc | circuits/lade_ifc.spice | 2 pF integrator from vdd over a 0.25 V swing, NMOS-input comparator, one-shot reset |
 | lade_cal | rtl/lade_cal.sv | start-up calibration: three-way search, final comparison of two codes, release of init, then short, then done |
