@@ -46,8 +46,8 @@ let sweep_high = vreference + 0.45
 set sweep_low = "$&sweep_low"
 set sweep_high = "$&sweep_high"
 
-* outputs at the integrators' lowest level (vdd - 0.30 V with overshoot), then at vdd
-foreach drop 30 0
+* outputs at the integrators' lowest level (vdd - 0.32 V, below the 0.31 V that the converter bench reads at ff_hot), then at vdd
+foreach drop 32 0
   let held = $vsupply - $drop / 100
   alter vop dc = $&held
   alter von dc = $&held
@@ -118,21 +118,21 @@ foreach drop 30 0
 end
 
 * Gm at the converter's lowest level; flatness and floors, the worse of the two levels
-let gm_us = $gm_30
+let gm_us = $gm_32
 let both = vector(2)
-let both[0] = $flat_30
+let both[0] = $flat_32
 let both[1] = $flat_0
 let gm_flat_pct = vecmax(both)
-let both[0] = $vds_30
+let both[0] = $vds_32
 let both[1] = $vds_0
 let gm_vds_min_ut = vecmin(both)
-let both[0] = $tail_30
+let both[0] = $tail_32
 let both[1] = $tail_0
 let gm_tail_ut = vecmin(both)
-let both[0] = $pair_30
+let both[0] = $pair_32
 let both[1] = $pair_0
 let gm_pair_ut = vecmin(both)
-let both[0] = $cascode_30
+let both[0] = $cascode_32
 let both[1] = $cascode_0
 let gm_cascode_ut = vecmin(both)
 echo "gm_us = $&gm_us"

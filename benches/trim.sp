@@ -57,7 +57,7 @@ foreach code 0 31 32 63
     let level = $vsupply * (floor($code / 2^$bit) - 2 * floor($code / 2^($bit + 1)))
     alter vb$bit dc = $&level
   end
-  foreach drop 0 15 30
+  foreach drop 0 16 32
     let held = $vsupply - $drop / 100
     alter vop dc = $&held
     alter von dc = $&held
@@ -75,23 +75,23 @@ let up = vector(3)
 let down = vector(3)
 let step = vector(3)
 let up[0] = abs($null_63_0)
-let up[1] = abs($null_63_15)
-let up[2] = abs($null_63_30)
+let up[1] = abs($null_63_16)
+let up[2] = abs($null_63_32)
 let down[0] = abs($null_0_0)
-let down[1] = abs($null_0_15)
-let down[2] = abs($null_0_30)
+let down[1] = abs($null_0_16)
+let down[2] = abs($null_0_32)
 let step[0] = abs($null_32_0 - $null_31_0)
-let step[1] = abs($null_32_15 - $null_31_15)
-let step[2] = abs($null_32_30 - $null_31_30)
+let step[1] = abs($null_32_16 - $null_31_16)
+let step[2] = abs($null_32_32 - $null_31_32)
 let trim_up_mv = vecmin(up)
 let trim_down_mv = vecmin(down)
 let trim_step_mv = vecmax(step)
 let sign_0 = ($null_63_0 * $null_0_0) lt 0
-let sign_1 = ($null_63_15 * $null_0_15) lt 0
-let sign_2 = ($null_63_30 * $null_0_30) lt 0
+let sign_1 = ($null_63_16 * $null_0_16) lt 0
+let sign_2 = ($null_63_32 * $null_0_32) lt 0
 let trim_sign_ok = sign_0 & sign_1 & sign_2
-echo "null at code 0: $null_0_0 $null_0_15 $null_0_30 mV"
-echo "null at code 63: $null_63_0 $null_63_15 $null_63_30 mV"
+echo "null at code 0: $null_0_0 $null_0_16 $null_0_32 mV"
+echo "null at code 63: $null_63_0 $null_63_16 $null_63_32 mV"
 echo "trim_up_mv = $&trim_up_mv"
 echo "trim_down_mv = $&trim_down_mv"
 echo "trim_step_mv = $&trim_step_mv"

@@ -252,12 +252,16 @@ findings, and what the schematic runs say about them:
        drives it apart.
      - None: a rule for the top level.
    * - V7
-     - At ff_hot the integrators fall to about vdd - 0.56 V with the
-       comparator's delay, below the trim bench's lowest hold level of
-       vdd - 0.5 V.
+     - At ff_hot the integrators fall below their threshold by the
+       comparator's delay, so a trim bench that holds its outputs only at
+       the threshold misses the lowest part of the range.
      - low
-     - Not fixed yet: a hold level of vdd - 0.6 V is to be added.
-     - ``trim`` holds vdd, vdd - 0.25 and vdd - 0.5 V only.
+     - With the 0.25 V swing the converter bench reads the integrators'
+       lowest level at 0.27, 0.29 and 0.31 V below vdd (ss_cold, tt,
+       ff_hot), and the trim and transconductor benches hold their outputs
+       down to vdd − 0.32 V.
+     - ``trim`` (vdd, vdd − 0.16 and vdd − 0.32 V), ``gm_dc`` (vdd and
+       vdd − 0.32 V) and ``ifc`` (row ifc_vmin).
 
 Review of the second change
 ---------------------------
