@@ -6,7 +6,7 @@ OUT := build/signoff
 
 include mk/logic.mk
 
-.PHONY: all build channel test test-signoff test-rtl pending plots clean
+.PHONY: all build channel layout test test-signoff test-rtl pending plots clean
 
 all: build
 
@@ -17,6 +17,15 @@ channel: build
 	set -o pipefail; $(SIGNOFF) sim $(CONFIG) channel --corner tt | tee build/channel.log
 	@grep -E "^code " build/signoff/lade.sim.channel/spec/channel/tt/run.log
 	@grep -E "gain_hz_per_uv|cal_code|zero_gm_mv" build/channel.log
+
+# Preamplifier core layout; klayout.db comes with KLayout's Python
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
+
+layout: build/gds/lade_preamp.gds
+
+build/gds/lade_preamp.gds: layout/lade_preamp.py
+	mkdir -p build/gds
+	$(PYTHON_KLAYOUT) layout/lade_preamp.py $@
 
 pending:
 	@echo "== signoff/pending"
