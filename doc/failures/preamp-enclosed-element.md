@@ -4,9 +4,9 @@ The x-side device of the pseudo-resistor was 4/1 with x on its inner diffusion. 
 
 ## What is drawn
 
-Each element device is a 1 um gate ring around its inner diffusion (x for p_prx, mid for p_pro). The dummy's gate is a square in the middle of that diffusion, over a 0.55 um hole in the diffusion where its poly contact sits on field. The inner diffusion therefore touches gate edges only, and no trench sidewall. The gap between the dummy and the ring is 0.21 um on three sides and 0.29 um on the side that carries x's contact.
+Each element device is a 1 um gate ring around its inner diffusion (x for p_prx, mid for p_pro). The dummy's gate is a square in the middle of that diffusion, over a 0.64 um hole in the diffusion where its poly contact sits on field. The inner diffusion therefore touches gate edges only, and no trench sidewall. The gap between the dummy and the ring is 0.21 um on three sides and 0.29 um on the side that carries x's contact.
 
-Magic extracts the ring with W = 2(w + h) + 4L + 0.35 um, where w and h are the inner opening and 0.35 um comes from the notch where the gate leaves the outer diffusion. It extracts the dummy, whose gate has one diffusion edge only, as W = 2d and L = d for a square of side d. Both forms were checked with `signoff extract` on a test cell of one element and dummy.
+Magic extracts the ring with W = 2(w + h) + 4L + 0.35 um, where w and h are the inner opening and 0.35 um comes from the notch where the gate leaves the outer diffusion. It extracts the dummy, whose gate has one diffusion edge only, as W = 2d and L = d for a square of side d. Both forms were checked with `signoff extract`, first on a test cell of one element and dummy and then on the whole core.
 
 | Device | Before | Now |
 |---|---|---|
