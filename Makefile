@@ -6,7 +6,7 @@ OUT := build/signoff
 
 include mk/logic.mk
 
-.PHONY: all build channel layout test test-signoff test-rtl pending plots clean
+.PHONY: all build channel layout layout-plot test test-signoff test-rtl pending plots clean
 
 all: build
 
@@ -26,6 +26,9 @@ layout: build/gds/lade_preamp.gds
 build/gds/lade_preamp.gds: layout/lade_preamp.py
 	mkdir -p build/gds
 	$(PYTHON_KLAYOUT) layout/lade_preamp.py $@
+
+layout-plot: layout
+	$(PYTHON_KLAYOUT) layout/plot_layout.py build/gds/lade_preamp.gds doc/plots/lade_preamp_layout.png
 
 pending:
 	@echo "== signoff/pending"
