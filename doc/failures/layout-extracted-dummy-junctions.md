@@ -30,9 +30,13 @@ Runs of 2026-12-21 with `signoff sim signoff/lade.toml BENCH --corner C` and the
 
 The configuration of the core alone, signoff/lade_preamp.toml, gives core_gain of 39.94, 39.90 and 39.92 dB at tt, ss_cold and ff_hot from the same extraction.
 
+## Attempt
+
+A dummy drawn as a square gate ring around a contacted island of the same diffusion, with its poly contact on a hole under its own gate, has diffusion on both of its edges. On a test cell of one element (dummy side 2.8 um) Magic gave it W = 6.2 um and L = 1.25 um, which agree with the drawn gate, but it still wrote the whole x node (2.88 um2) on the dummy's second side besides the two halves on the element and the dummy's first side. The duplication comes from source and drain being one net, not from the shape, so the layout keeps the simpler dummy.
+
 ## Ways out
 
 - Sign off on a netlist of our own (`extracted` in the cell's entry), with the drawn junction areas and Magic's capacitances. It must match the schematic and keep at least half of Magic's capacitance.
-- Give each dummy two diffusion edges. Inside an enclosed diffusion that needs a gate from edge to edge of the ring, which the single poly layer does not allow, so the dummy would have to leave the enclosed diffusion.
+- Cancel the charge with a device whose source and drain are not both on x or mid, for example a MOS capacitor with its gate on x. That changes the circuit, and the release step would have to be set again.
 
 Until one of these is done, the channel configuration keeps simulating the schematic of lade_preamp.
