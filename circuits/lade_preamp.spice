@@ -172,7 +172,7 @@ xn_pts9 ptp iptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.5
 xp_pt ptp ptp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 nA diode, small so that ptp settles in microseconds
 
 * level shift for the x-side gate, referred to vref
-xp_xsr xs1 xs1 vref vref sky130_fd_pr__pfet_01v8 w=40 l=1 ad=6.96 as=6.96 pd=49.74 ps=49.74 $ element replica at 2 nA, W/L against the element sets f_c near 0.45 Hz
+xp_xsr xs1 xs1 vref vref sky130_fd_pr__pfet_01v8 w=55 l=1 ad=9.57 as=9.57 pd=67.74 ps=67.74 $ element replica at 2 nA, W/L against the element sets f_c near 0.45 Hz
 xn_xsr xs1 iptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 nA unit
 xn_xsr2 xs1 iptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 nA unit
 xp_xss1 xs2 ptp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 nA source, twice the diode
@@ -189,7 +189,7 @@ xp_xsd3 gx gx xs6 xs6 sky130_fd_pr__pfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58
 xn_xsd3 gx iptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 nA unit
 
 * level shift for the out-side gate, referred to out
-xp_osr os1 os1 out out sky130_fd_pr__pfet_01v8 w=40 l=1 ad=6.96 as=6.96 pd=49.74 ps=49.74 $ element replica at 2 nA, W/L against the element sets f_c near 0.45 Hz
+xp_osr os1 os1 out out sky130_fd_pr__pfet_01v8 w=55 l=1 ad=9.57 as=9.57 pd=67.74 ps=67.74 $ element replica at 2 nA, W/L against the element sets f_c near 0.45 Hz
 xn_osr os1 iptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 nA unit
 xn_osr2 os1 iptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 nA unit
 xp_oss1 os2 ptp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 nA source, twice the diode
@@ -206,11 +206,11 @@ xp_osd3 go go os6 os6 sky130_fd_pr__pfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58
 xn_osd3 go iptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 nA unit
 
 * pseudo-resistor, drains joined at mid
-* Each device is a 1 um gate ring around its inner diffusion (x, or mid on the out side).
-* The dummy's gate covers a contact hole in the middle of that diffusion, so the inner
-* diffusion touches gate edges only. W is what Magic extracts for the drawn ring.
-xp_prx mid gxe x vref sky130_fd_pr__pfet_01v8 w=13.91 l=1 ad=6.61 as=1.99 pd=37.42 ps=17.28 $ ring around x and the dummy
-xp_pro mid goe out out sky130_fd_pr__pfet_01v8 w=14.67 l=1 ad=2.16 as=6.88 pd=18.8 ps=38.94 $ same ring around mid
+* Each device is a 1 um gate ring around its inner diffusion (x, or mid on the out side),
+* with its dummy in the middle, so the inner diffusion touches gate edges only. W is what
+* Magic extracts for the drawn ring, and the areas count the dummy's island too.
+xp_prx mid gxe x vref sky130_fd_pr__pfet_01v8 w=19.23 l=1 ad=8.52 as=3.3 pd=48.06 ps=29.12 $ ring around x and the dummy
+xp_pro mid goe out out sky130_fd_pr__pfet_01v8 w=20.35 l=1 ad=3.56 as=8.92 pd=31.36 ps=50.3 $ same ring around mid
 
 * gate reservoirs
 * Each holds its gate line within a few tens of mV when the element gate is connected
@@ -246,10 +246,11 @@ xn_io goe runb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 * Each is about half of the device it serves, with source and drain on that device's inner
 * diffusion, so it adds no junction (zero areas). Its gate swings from the shift level
 * to vss as the element gate swings the other way, and it takes back the half of the
-* channel charge that lands on its node. Magic extracts a dummy square of side d, whose
-* gate has a diffusion edge on its outside only, as W = 2d and L = d.
-xp_dum x gxd x vref sky130_fd_pr__pfet_01v8 w=3.86 l=1.93 ad=0 as=0 pd=0 ps=0 $ near half of p_prx, set by the release step at three corners
-xp_dumo mid god mid out sky130_fd_pr__pfet_01v8 w=4.24 l=2.12 ad=0 as=0 pd=0 ps=0 $ near half of p_pro, set the same way
+* channel charge that lands on its node. Each is a square gate ring of side d around a
+* contacted island of that diffusion, with its poly contact on a hole under its own gate,
+* and extracts as W = 2d + 0.6 and L = (d - 0.3)/2.
+xp_dum x gxd x vref sky130_fd_pr__pfet_01v8 w=7.12 l=1.48 ad=0 as=0 pd=0 ps=0 $ near half of p_prx, set by the release step at three corners
+xp_dumo mid god mid out sky130_fd_pr__pfet_01v8 w=7.68 l=1.62 ad=0 as=0 pd=0 ps=0 $ near half of p_pro, set the same way
 xn_dx gx init gxd vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum switch
 xp_dx gx initb gxd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum switch
 xn_ex gxd initb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum switch

@@ -22,7 +22,8 @@ TRACK = 0.32       # met2 track
 TRACK_PITCH = 0.62
 TILE_GAP = 1.4     # covers nwell spacing between tiles
 
-# element rings: gap between dummy and ring, ring length, outer diffusion
+# element rings: dummy window and contact hole, gaps to the ring, ring length, outer diffusion
+ELEMENT_WINDOW = 0.30
 ELEMENT_HOLE = 0.64
 ELEMENT_GAP = 0.21
 ELEMENT_CONTACT_GAP = 0.29
@@ -173,8 +174,10 @@ def mos(layout, name, kind, w, l, nf, d, g, s, b, lvt=False):
 def element(layout, name, side, inner, outer, gate, dummy_gate, well):
     """Pseudo-resistor device: a gate ring around the inner diffusion.
 
-    The dummy's gate sits in the middle of the inner diffusion, over a hole
-    in it that carries the dummy's poly contact, so the inner diffusion is
+    The dummy's gate is a square ring in the middle of the inner diffusion,
+    around a contacted island of that diffusion, so the dummy has the inner
+    diffusion on both of its edges. Its poly contact sits on a hole in the
+    diffusion under its own gate. The inner diffusion and the island are
     bounded by gate edges only.
     """
     tile = Tile(layout, name)
@@ -186,18 +189,25 @@ def element(layout, name, side, inner, outer, gate, dummy_gate, well):
     dy1, dy2 = oy1 - ELEMENT_OUTER, oy2 + ELEMENT_OUTER
     hole = ELEMENT_HOLE / 2
 
+    window = ELEMENT_WINDOW / 2
+    contact = (window + half) / 2
+    assert half - window >= 2 * hole + 0.3, "dummy ring too narrow for its contact"
+
     diffusion = db.Region(box(dx1, dy1, dx2, dy2))
-    diffusion -= db.Region(box(-hole, -hole, hole, hole))
+    diffusion -= db.Region(box(contact - hole, -hole, contact + hole, hole))
     diffusion -= db.Region(box(ox2, -0.325, dx2, 0.325))
     tile.region("diff", diffusion)
     tile.rect("psdm", dx1 - 0.125, dy1 - 0.125, dx2 + 0.125, dy2 + 0.125)
 
-    # dummy gate and its contact over the hole
-    tile.rect("poly", -half, -half, half, half)
+    # dummy gate with its contact over the hole; the island joins the inner contacts in li
+    dummy = db.Region(box(-half, -half, half, half)) - db.Region(box(-window, -window, window, window))
+    tile.region("poly", dummy)
+    tile.rect("licon", contact - 0.085, -0.085, contact + 0.085, 0.085)
+    tile.rect("npc", contact - 0.185, -0.185, contact + 0.185, 0.185)
+    tile.rect("li", contact - 0.165, -0.165, contact + 0.165, 0.165)
+    mcon_pin(tile, dummy_gate, contact, 0)
     tile.rect("licon", -0.085, -0.085, 0.085, 0.085)
-    tile.rect("npc", -0.185, -0.185, 0.185, 0.185)
-    tile.rect("li", -0.165, -0.165, 0.165, 0.165)
-    mcon_pin(tile, dummy_gate, 0, 0)
+    tile.rect("li", ix1 - 0.02, -0.165, 0.165, 0.165)
 
     # gate ring, leaving the outer diffusion through a notch
     ring = db.Region(box(ox1, oy1, ox2, oy2)) - db.Region(box(ix1, iy1, ix2, iy2))
@@ -443,7 +453,7 @@ def element_row(layout, floor, dummy_x, dummy_out):
     add("p_pt", "p", 2, 2, 1, "ptp", "ptp", "vdd", "vdd")
 
     for side, reference, first, last in (("x", "vref", "xs", "gx"), ("o", "out", "os", "go")):
-        add(f"p_{side}sr", "p", 40, 1, 5, f"{first}1", f"{first}1", reference, reference)
+        add(f"p_{side}sr", "p", 55, 1, 5, f"{first}1", f"{first}1", reference, reference)
         add(f"n_{side}sr", "n", 2, 8, 2, f"{first}1", "iptat", "vss", "vss")
         for stage in range(3):
             low = f"{first}{2 * stage + 1}"
@@ -490,7 +500,7 @@ def element_row(layout, floor, dummy_x, dummy_out):
     add("p_hold", "p", 1, 0.15, 1, "plate", "shortb", "vref", "vdd")
 
 
-def build(path, dummy_x=1.93, dummy_out=2.12):
+def build(path, dummy_x=3.26, dummy_out=3.54):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("lade_preamp")

@@ -1,6 +1,6 @@
 # Preamplifier layout: Magic refuses the enclosed gates
 
-The preamplifier core is drawn by layout/lade_preamp.py (`make layout` writes build/gds/lade_preamp.gds). It passes the kit's KLayout deck with no marker and matches the schematic in `signoff extract signoff/lade_preamp.toml lade_preamp`. Magic's full rules leave 72 markers, all inside the two element tiles.
+The preamplifier core is drawn by layout/lade_preamp.py (`make layout` writes build/gds/lade_preamp.gds). It passes the kit's KLayout deck with no marker and matches the schematic in `signoff extract signoff/lade_preamp.toml lade_preamp`. Magic's full rules leave 92 markers, all inside the two element tiles.
 
 ## What is drawn
 
@@ -12,14 +12,14 @@ The core is 1074 um by 316 um. Two rows of device tiles face a channel of met2 t
 | Fold sinks | upper and lower halves each as four 8/20 tiles in ABBA order |
 | Cascodes, mirror, bias | one tile each, lower row |
 | Replica currents and level shifts | upper row; parallel 1 nA units as fingers of one tile |
-| Element, x side and out side | gate ring around the inner diffusion, the dummy's gate over a contact hole in its middle, each in its own n-well (vref, out) |
+| Element, x side and out side | gate ring around the inner diffusion with the dummy's gate ring in its middle, each in its own n-well (vref, out) |
 | init and short logic, gate switches, series switch, plate hold | upper row, minimum tiles |
 | Gate reservoirs | single 1 pF MIM tiles in the lower row |
 | C_A and C_B | 11 by 11 MIM units, C_B at the centre, 100 C_A units around it, 20 corner units and an outer ring as dummies (169 units in all) |
 
 Every C_A bottom plate is part of one met3 sheet on plate. C_B's bottom plate is an island in that sheet, left on met2 to out, and its top plate is joined to the C_A tops on met4 (x). The dummies have their capm tied to the sheet. The unit pitch is 24.2 um because the kit asks for 1.2 um between bottom plates of different nets. Every MOS tile has taps on three sides, which keeps each diffusion within 15 um of a tap.
 
-Track order matters on two nets. x has the lowest track, next to vss and vref, and the switched lines (init, short, run, the element and dummy gates) have the highest, next to the upper row. With the tracks in pin order, the dummy gate's pin ran beside x's pin across the channel. That put 1.3 fF from gxd to x in the extraction and moved init_step by +0.7 mV at tt. It is now 0.38 fF.
+Track order matters on two nets. x has the lowest track, next to vss and vref, and the switched lines (init, short, run, the element and dummy gates) have the highest, next to the upper row. With the tracks in pin order, the dummy gate's pin ran beside x's pin across the channel. That put 1.3 fF from gxd to x in the extraction and moved init_step by +0.7 mV at tt. It is now 0.49 fF, most of it inside the element tile.
 
 ![Preamplifier core layout](../plots/lade_preamp_layout.png)
 
@@ -31,8 +31,8 @@ Magic's drc(full) style was run on the GDS (`drc check` on the top cell), as was
 
 | Rule | Markers | Where |
 |---|---|---|
-| poly.11, no bends in transistors | 32 | corners of both rings and both dummy gates |
-| poly.7, diffusion overhang of a PMOS under 0.25 um | 24 | both rings |
-| poly.8, poly overhang of a transistor under 0.13 um | 16 | both rings, where the gate leaves through the notch |
+| poly.11, no bends in transistors | 48 | corners of both rings, of the dummies' islands and of their contact holes |
+| poly.7, diffusion overhang of a PMOS under 0.25 um | 26 | both rings, at the notch where the gate leaves |
+| poly.8, poly overhang of a transistor under 0.13 um | 18 | both rings, at the same notch |
 
-Magic accepts only rectangular gates (rect_only on every transistor type). An enclosed gate is not rectangular by construction, and neither is a dummy gate around a hole. Drawing the ring as four rectangular gates with field under the corners would clear the ring, with x touching field at four points and W falling to the inner perimeter (9.6 um instead of 13.91 um). The dummies would stay, because any gate inside an enclosed diffusion encloses a hole. No waiver exists for a configuration of kind analog, so drc fails for lade_preamp.toml until the element or the dummies change.
+Magic accepts only rectangular gates (rect_only on every transistor type). An enclosed gate is not rectangular by construction, and neither is a dummy gate inside an enclosed diffusion, which must itself enclose something to reach its contact. Drawing the ring as four rectangular gates with field under the corners would clear the ring, with x touching field at four points and W falling to the inner perimeter (14.9 um instead of 19.23 um). The dummies would stay. No waiver exists for a configuration of kind analog, so drc fails for lade_preamp.toml until the element or the dummies change.
