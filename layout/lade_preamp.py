@@ -199,7 +199,7 @@ def element(layout, name, side, inner, outer, gate, dummy_gate, well):
     tile.region("diff", diffusion)
     tile.rect("psdm", dx1 - 0.125, dy1 - 0.125, dx2 + 0.125, dy2 + 0.125)
 
-    # dummy gate with its contact over the hole; the island joins the inner contacts in li
+    # dummy gate and its contact over the hole, island joined to the inner contacts in li
     dummy = db.Region(box(-half, -half, half, half)) - db.Region(box(-window, -window, window, window))
     tile.region("poly", dummy)
     tile.rect("licon", contact - 0.085, -0.085, contact + 0.085, 0.085)
@@ -366,8 +366,8 @@ class Floor:
         """One met2 track a net; met1 up from the bottom row, met3 down from the top row."""
         # x lowest, beside quiet tracks. The switched lines go at the top, next
         # to the row that uses them, so their pins run beside x and mid for a
-        # track or two only; a gxd pin along x's pin over the whole channel
-        # put 1.3 fF between them and moved init_step by 0.7 mV.
+        # track or two only. A gxd pin along x's pin over the whole channel put
+        # 1.3 fF between them and moved init_step by 0.7 mV.
         switched = ["mid", "gx", "go", "nor_mid", "run", "runb", "init", "initb",
                     "short", "shortb", "gxe", "goe", "gxd", "god"]
         nets = ["x", "vss", "vref"]
