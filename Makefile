@@ -10,7 +10,7 @@ include mk/logic.mk
 
 all: build
 
-build: cosim
+build: cosim layout
 
 # Channel bench at tt, with the logic acting
 channel: build
@@ -46,8 +46,13 @@ test: build
 	echo "$$passed passed, $$failed failed"; \
 	[ $$failed -eq 0 ]
 
+# every configuration in signoff/, each counted
 test-signoff:
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; \
+	for config in $(CONFIG) signoff/lade_preamp.toml; do \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; \
+	exit $$status
 
 test-rtl: rtl-test
 

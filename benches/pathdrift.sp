@@ -70,7 +70,7 @@ while index < 4
   let c = codes[index]
   alterparam code = $&c
   reset
-  tran 5n 37u 0 5n
+  tran 5n 40u 0 5n
   meas tran tp1 when v(pulse_p)=0.9 rise=6
   meas tran tp2 when v(pulse_p)=0.9 rise=31
   meas tran tn1 when v(pulse_n)=0.9 rise=6

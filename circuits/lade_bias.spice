@@ -63,8 +63,8 @@ xp_ptc n_pt pb p_pt vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2
 xn_pt n_pt n_pt vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 4/4 lvt: follower, same size as the diode
 xn_fol n_dd n_pt n_rep vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 382 um: replica of the transconductor's degeneration resistor
-xr_rep n_rep vss vss sky130_fd_pr__res_xhigh_po_0p35 l=382
+* 345 um: replica of the transconductor's degeneration resistor
+xr_rep n_rep vss vss sky130_fd_pr__res_xhigh_po_0p35 l=345
 * follower load, four 1/8 units and their cascodes
 xp_dd1 p_dd p_dd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp_dd2 p_dd p_dd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58

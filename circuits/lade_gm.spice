@@ -20,8 +20,8 @@ xn_tcasn sn b_gm tn vss sky130_fd_pr__nfet_01v8 w=1000 l=1 nf=20 ad=290 as=290 p
 * 1000/1 in 20 fingers of 50 um: the smallest pair that leaves both tail devices 4 U_t at ss_cold
 xn_inp dp inp sp inp sky130_fd_pr__nfet_01v8_lvt w=1000 l=1 nf=20 ad=290 as=290 pd=1011.6 ps=1111.6
 xn_inn dn inn sn inn sky130_fd_pr__nfet_01v8_lvt w=1000 l=1 nf=20 ad=290 as=290 pd=1011.6 ps=1111.6
-* 382 um: 2.81 MOhm, Gm 0.68 uS at tt
-xr_deg sp sn vss sky130_fd_pr__res_xhigh_po_0p35 l=382
+* 345 um: 2.54 MOhm, Gm near 0.75 uS at tt, which puts the conversion gain near 100 Hz/uV with the converter's dead time
+xr_deg sp sn vss sky130_fd_pr__res_xhigh_po_0p35 l=345
 
 * output cascodes
 * Native devices with their gates on the inputs, so the pair's drain follows its source and
