@@ -6,7 +6,7 @@ OUT := build/signoff
 
 include mk/logic.mk
 
-.PHONY: all build channel test test-signoff test-rtl pending plots clean
+.PHONY: all build channel test test-signoff test-rtl test-offset pending plots clean
 
 all: build
 
@@ -22,11 +22,12 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# What CI runs: sign-off of every configuration, then the logic self-check.
+# What CI runs: sign-off of every configuration, the logic self-check and the
+# offset bench's measurement tests.
 # Each step is counted, and a step that can't run fails.
 test: build
 	@passed=0; failed=0; \
-	for step in test-signoff test-rtl; do \
+	for step in test-signoff test-rtl test-offset; do \
 	  if $(MAKE) --no-print-directory $$step; then passed=$$((passed+1)); else failed=$$((failed+1)); echo "FAILED: $$step"; fi; \
 	done; \
 	$(MAKE) --no-print-directory pending; \
@@ -38,6 +39,9 @@ test-signoff:
 	$(SIGNOFF) run $(CONFIG)
 
 test-rtl: rtl-test
+
+test-offset:
+	python3 tests/offset/test_measure.py -v
 
 clean:
 	rm -rf build
