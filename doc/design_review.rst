@@ -47,8 +47,11 @@ vref through calibration (see S1, S2 and S5), and fits its time limit.
        model of it.
      - ``init_release`` (step at the output when init opens, every corner);
        ``preamp_ac`` at ff_hot with the drawn junction areas (row
-       highpass). The offset bench with init closed and open per seed does
-       not exist yet.
+       highpass). ``offset`` (row init_diff, the output in use less that
+       with init closed, over 20 samples at every corner) misses at
+       ss_cold and ff_hot: in use the output moves by 0.25 to 0.73 of the
+       OTA's offset (failure note "Preamplifier: the output in use moves
+       by a share of the OTA offset").
    * - R3
      - A keep-or-drop search reads a true count of 0.4 to 0.6 as zero in
        its short top window and never recovers the bit.
@@ -158,7 +161,9 @@ vref through calibration (see S1, S2 and S5), and fits its time limit.
      - medium
      - The DAC's mismatch is budgeted at σ ≤ 0.1 mV, and the mismatch
        runs are to measure every code step.
-     - None yet: the offset bench with mismatch does not exist.
+     - ``offset`` (rows dac_step_worst ≤ 1.2 mV and dac_step_min ≥ 0,
+       every code step over 20 samples at every corner). The middle step
+       is off its mean by about 0.1 mV (σ).
    * - C5
      - A few fF between the integrator wires lets one reset kick the
        other path, so the paths can lock within a few kHz and hide EEG
@@ -218,8 +223,8 @@ findings, and what the schematic runs say about them:
      - Dummies sized by simulation at three corners; the fallback of
        searching with init open stays in reserve.
      - ``init_release`` (row init_step within ±0.2 mV at every corner).
-       The 0.15 mV share is not a row yet; the offset bench that would
-       hold it is not built.
+       The 0.15 mV share is not a row yet; it comes with the residual,
+       which needs the model.
    * - V4
      - With short windows one count is tens of mV at the transconductor
        input (24 mV at 35 µs, 48 mV at the 17.5 µs finally used), so the
@@ -319,8 +324,10 @@ ff_hot.
      - low
      - Not fixed yet. The comparator is to be sized for about 0.5 mV σ at
        the same delay, with b_ifa and b_ifb from matched legs.
-     - None yet: the converter's mismatch run in the offset bench is not
-       built.
+     - ``offset`` (paths_mv, 20 samples at every corner): the rate
+       difference is about 0.9% (σ) of the rate, 6.8 to 9.1 mV at the
+       transconductor input, against the 0.4% planned (failure note
+       "Offset before trim: twice the planned spread").
    * - S5
      - The short is a shunt of a few kΩ against the 10 kΩ electrode, so
        part of the electrode voltage is stored on C_A during calibration,

@@ -1,0 +1,16 @@
+# Preamplifier: the output in use moves by a share of the OTA offset
+
+The offset bench compares the preamplifier output in use (init and short open) with the output during calibration (both closed), each from an operating point under mismatch. The row init_diff allows ±0.2 mV. Over 20 samples it was met at tt (worst -0.166 mV) and missed at ss_cold (worst -0.226 mV, 3 samples outside) and at ff_hot (worst -0.460 mV, 12 samples outside), in runs of 2026-12-21.
+
+## Cause
+
+The difference is a fixed share k of the OTA's own offset: k is 0.25 at tt, 0.32 at ss_cold and 0.73 at ff_hot, with a correlation of 0.98 or better over the 20 samples. During calibration x and the output both sit at vref + V_os. In use, x stays there, since the OTA still holds it, but any current that flows between x or mid and a well on vref must pass through the element's out-side device, whose few pS turn it into a drop of k·V_os. Two currents were found, both proportional to V_os:
+
+- The charge dummy on x (p_dum, body on vref) is fully on in use, because its gate is pulled to vss. Its source and drain are x, and although they have zero area and perimeter, a current flows between them and the well. In an exploratory copy of the netlist with that dummy's body on x, ss_cold sample 9 went from -0.226 to -0.003 mV. Which model term carries the current was not traced.
+- The element's inner diffusion (mid, the drain of p_prx) sits in the vref well with 1.16 um2 of area, and at 70 C its junction leaks about 7 pS. With both dummies' bodies on their own nodes, ff_hot sample 8 went from -0.460 to -0.351 mV, and with the mid diffusion's area also removed it went to -0.008 mV.
+
+The same runs with gmin at 1e-17 instead of 1e-15 moved ss_cold sample 9 by 3 uV, so the simulator's conductances do not cause it. Note that the release bench (init_release) cannot show it. That bench has no mismatch, so V_os is near zero, and 10 ms is a small part of the element's time constant of about 0.35 s.
+
+## Fix
+
+Neither copy above is a design. A well on x adds its junction to substrate, and an inner diffusion needs its area. The plan's fallback covers this case: run the last two steps of the search with init open after a settling wait, so the logic trims the offset in use. The other way is a dummy that does not conduct in use, which changes the charge that it takes back at release, so the release bench would have to be run again at three corners. The circuit was not changed, and the row stays open in signoff/pending.
