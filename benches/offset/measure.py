@@ -16,6 +16,9 @@ MIN_PERIODS = 3
 # running freely (a stuck latch, or locking to the other path).
 PERIOD_SPREAD = 0.03
 
+# simulator messages that void a run
+FAILURES = ("error", "abort", "iteration limit", "timestep too small", "singular matrix")
+
 
 class MeasureError(Exception):
     pass
@@ -29,9 +32,6 @@ def number(text, what):
     if not math.isfinite(value):
         raise MeasureError(f"{what}: not finite: {text!r}")
     return value
-
-
-FAILURES = ("error", "abort", "iteration limit", "timestep too small", "singular matrix")
 
 
 def tagged_lines(log_text, log_name, tag="offset"):
@@ -50,13 +50,13 @@ def check_plots(plots, log_name):
 
 def read_columns(path, columns):
     rows = []
-    for number_, line in enumerate(Path(path).read_text().splitlines(), 1):
+    for line_number, line in enumerate(Path(path).read_text().splitlines(), 1):
         if not line.strip():
             continue
         fields = line.split()
         if len(fields) != columns:
-            raise MeasureError(f"{path}: line {number_} has {len(fields)} columns, not {columns}")
-        rows.append([number(field, f"{path} line {number_}") for field in fields])
+            raise MeasureError(f"{path}: line {line_number} has {len(fields)} columns, not {columns}")
+        rows.append([number(field, f"{path} line {line_number}") for field in fields])
     if not rows:
         raise MeasureError(f"{path}: no data")
     return rows

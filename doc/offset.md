@@ -14,7 +14,7 @@ Every figure is a voltage at the transconductor input. A positive offset acts li
 | dac32_mv | gm_dac.sp | DAC on its own pair of ammeters at vdd - 0.125 V, .op at every code | Differential current at code 32 over Gm |
 | untrimmed_mv | | | The sum of the four parts |
 
-The rates come from whole pulse periods, from 2 us to the step and from 1.5 us after it to the end, so the dead time and its mismatch are included. Gm is taken over inn = vref ± 5 mV in the same deck as the DAC (gm_us). Each deck draws its own mismatch, bias tree included, so the parts of one sample are independent draws.
+The rates come from whole pulse periods, from 2 us to the step and from 1.5 us after it to the end, so the dead time and its mismatch are included. Gm is taken over inn = vref ± 5 mV in the same deck as the DAC (gm_us). Each deck draws its own mismatch, bias tree included, so the parts of one sample are independent draws. The transient runs at a 1 ns step. At a quarter of that, the rate difference of tt sample 3 moved from 9.80 to 9.57 kHz and its paths_mv from -9.56 to -9.39 mV, which is small beside the spread.
 
 The same decks give the DAC's code steps and the init difference:
 
