@@ -8,6 +8,9 @@ from pathlib import Path
 CODES = 64
 MID_CODE = 32
 
+# plausible transconductance in A/V; far outside, a poly resistor sits at a false operating point
+GM_RANGE = (0.3e-6, 1.5e-6)
+
 # paths deck: settling after the operating point and after the sink step, in seconds
 PATH_SETTLE = 2e-6
 STEP_SETTLE = 1.5e-6
@@ -229,6 +232,8 @@ def gm_dac_part(run_dir):
     volts = [row[0] for row in rows]
     currents = [row[1] for row in rows]
     gm = transconductance(volts, currents, vref)
+    if not GM_RANGE[0] <= gm <= GM_RANGE[1]:
+        raise MeasureError(f"{log_name}: Gm of {gm * 1e6:.3f} uS")
     gm_mv = 1000 * (vref - null_level(volts, currents))
     return gm, gm_mv, [dac[code] for code in range(CODES)]
 

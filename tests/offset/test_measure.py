@@ -158,6 +158,15 @@ class WholeRun(unittest.TestCase):
             with self.assertRaises(measure.MeasureError):
                 measure.figures(folder)
 
+    def test_implausible_gm_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_run(folder)
+            data = Path(folder) / "gm_sweep.txt"
+            rows = [line.split() for line in data.read_text().splitlines()]
+            data.write_text("".join(f" {volt}  {float(current) * 10:.8e} \n" for volt, current in rows))
+            with self.assertRaises(measure.MeasureError):
+                measure.figures(folder)
+
     def test_moved_bias_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             write_run(folder, open_b_ota=-537.0)

@@ -23,7 +23,7 @@ The same decks give the DAC's code steps and the init difference:
 | dac_step_worst_mv, dac_step_min_mv | Widest and narrowest of the 63 code-to-code steps of the DAC's differential current, over Gm. A step is positive when the higher code sinks more from path a, so a non-monotonic step is negative. |
 | init_diff_mv | Preamplifier output with init and short open (in use) less that with both closed (calibration), two .op runs with gmin = 1e-15 and reltol = 1e-5. x has the junction of the drawn enclosed gate. |
 
-A failed simulation makes the command exit non-zero: each analysis must leave its own plot, each log is searched for simulator errors, a path must give at least three whole periods in each segment with its periods within 3% of each other, and the bias ports and Gm must sit in their ranges.
+A failed simulation makes the command exit non-zero: each analysis must leave its own plot, each log is searched for simulator errors, a path must give at least three whole periods in each segment with its periods within 3% of each other, and the bias ports (b_gm and b_dac between 0.2 and 0.8 V, b_ota the same in both preamplifier states) and Gm (0.3 to 1.5 uS) must sit in their ranges.
 
 ## Results
 
@@ -89,4 +89,4 @@ The difference is a fixed share k of the OTA's offset (0.25 at tt, 0.32 at ss_co
 | ss_cold | 35 s | 55 s | 6.1 min |
 | ff_hot | 42 s | 55 s | 7.1 min |
 
-The DAC's 64 operating points take about 16 s of each run and the 14 us transient of the two paths about 20 s.
+Of a run at tt, the two operating points of the preamplifier take about 5 s, the sweep and the 64 operating points of the DAC about 18 s, and the 14 us transient of the two paths about 23 s (single runs of the decks).
