@@ -1,0 +1,23 @@
+#!/bin/bash
+# Shortest bench of each block at the crossing corners, and the R8 trim run
+set -euo pipefail
+out=build/crossings
+benches="preamp_swing startup gm_dc trim ifc stability preamp_ac"
+corners="ss_cold_rc_low ff_hot_1v65_rc_low ff_hot_1v65_rc_high ff_hot_rc_high"
+
+rm -rf "$out" build/r8
+mkdir -p "$out"
+python3 sweeps/scale_resistors.py 0.90 circuits build/r8 lade_bias lade_gm
+
+# two simulations at a time, each on one core
+{
+  for bench in $benches; do
+    for corner in $corners; do
+      echo "sweeps/crossings.toml $bench $corner $out/$bench.$corner"
+    done
+  done
+  echo "signoff/lade.toml trim ff_hot $out/trim.ff_hot"
+  echo "sweeps/r8.toml trim ff_hot $out/r8_trim.ff_hot"
+} | xargs -P 2 -L 1 sweeps/sim_one.sh | tee "$out/sims.log"
+
+python3 sweeps/crossings_table.py "$out" | tee "$out/tables.md"
