@@ -6,7 +6,7 @@ OUT := build/signoff
 
 include mk/logic.mk
 
-.PHONY: all build channel test test-signoff test-rtl pending plots clean
+.PHONY: all build channel test test-signoff test-rtl pending plots clean crossings overload
 
 all: build
 
@@ -17,6 +17,16 @@ channel: build
 	set -o pipefail; $(SIGNOFF) sim $(CONFIG) channel --corner tt | tee build/channel.log
 	@grep -E "^code " build/signoff/lade.sim.channel/spec/channel/tt/run.log
 	@grep -E "gain_hz_per_uv|cal_code|zero_gm_mv" build/channel.log
+
+# Runs outside CI, recorded in doc/crossings.md and doc/overload.md. The
+# scripts' own tests run first.
+crossings:
+	python3 -m unittest discover -s sweeps -p "test_*.py"
+	bash sweeps/crossings.sh
+
+overload:
+	python3 -m unittest discover -s sweeps -p "test_*.py"
+	bash sweeps/overload.sh
 
 pending:
 	@echo "== signoff/pending"
