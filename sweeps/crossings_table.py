@@ -57,9 +57,13 @@ def tables(folder):
                 lines.append(f"| {corner} | {bench}: no row printed | | | failed |")
             for name, value, unit, limit, status in rows:
                 lines.append(f"| {corner} | {name} | {value} {unit} | {limit} | {status} |".replace("  |", " |"))
-    lines += ["", "### CPU time", "", "| Bench | Corner | CPU s |", "|---|---|---|"]
-    for bench, corner, rows, cpu in runs:
-        lines.append(f"| {bench} | {corner} | {cpu:.1f} |")
+    corners = [corner for corner in CORNERS if any(run[1] == corner for run in runs)]
+    seconds = {(run[0], run[1]): run[3] for run in runs}
+    lines += ["", "### CPU time (s)", "", "| Bench | " + " | ".join(corners) + " |",
+              "|---" * (len(corners) + 1) + "|"]
+    for bench in [bench for bench in BLOCKS if any(run[0] == bench for run in runs)]:
+        cells = [f"{seconds[bench, corner]:.1f}" if (bench, corner) in seconds else "" for corner in corners]
+        lines.append(f"| {bench} | " + " | ".join(cells) + " |")
     return "\n".join(lines[1:]) + "\n"
 
 

@@ -32,7 +32,15 @@ class CrossingsTable(unittest.TestCase):
         text = tables(self.path)
         self.assertIn("| ss_cold_rc_low | swing | 0.486218 V | at least 0.4 | met on the schematic |", text)
         self.assertIn("| ss_cold_rc_low | trim_sign | 0 | at least 1 | missed on the schematic |", text)
-        self.assertIn("| preamp_swing | ss_cold_rc_low | 13.0 |", text)
+        self.assertIn("| Bench | ss_cold_rc_low |\n|---|---|\n| preamp_swing | 13.0 |", text)
+
+    def test_cpu_by_corner(self):
+        self.write("trim.ff_hot", SWING.replace("ss_cold_rc_low", "ff_hot"), "31.0 0.0\n")
+        self.write("trim.ss_cold_rc_low", SWING, "8.25 0.0\n")
+        self.write("r8_trim.ff_hot", SWING.replace("ss_cold_rc_low", "ff_hot"), "29.9 0.0\n")
+        text = tables(self.path)
+        self.assertIn("| Bench | ss_cold_rc_low | ff_hot |", text)
+        self.assertIn("| trim | 8.2 | 31.0 |\n| r8_trim |  | 29.9 |", text)
 
     def test_run_without_rows(self):
         self.write("gm_dc.ff_hot_rc_high", "SIGNOFF ERROR: ngspice failed\n")
