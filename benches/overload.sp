@@ -2,7 +2,7 @@ LADE preamplifier recovery after a 20 mV, 100 ms electrode pulse
 
 .include preamp_env.inc
 
-* init and short open, as after calibration
+* pulse of 20 mV at the electrode, 10 us edges, then 10 s of recovery
 .param polarity = 1
 .param t_start = 2m
 .param t_edge = 10u
@@ -15,6 +15,8 @@ LADE preamplifier recovery after a 20 mV, 100 ms electrode pulse
 .csparam max_step = {t_step}
 vsig sig vref pwl(0 0 {t_start} 0 {t_start + t_edge} {20m * polarity}
 + {t_start + t_pulse} {20m * polarity} {t_start + t_pulse + t_edge} 0)
+
+* init and short open, as after calibration
 vinit init 0 0
 vshort short 0 0
 xdut in vref out vdd 0 iptat b_ota init short lade_preamp
@@ -55,7 +57,7 @@ foreach polarity 1 -1
   echo "overload_{$sign}_out_after_v = $&out_after_v"
 
   * Walk back from the end to the last sample outside each band and
-  * interpolate the crossing; the time counts from the end of the pulse.
+  * interpolate the crossing. Times count from the end of the pulse.
   let times = time
   let last = length(times) - 1
   let band = abs(v(out) - v(vref)) - 0.4
