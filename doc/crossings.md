@@ -216,6 +216,6 @@ The startup bench settles within 500 µs at every crossing (472 µs at ff_hot_1v
 | 60 µs | 0.144 | 0.831 | 0.549 | 0 |
 | 199 µs | 0.247 | 0.825 | 0.638 | 0 |
 
-While init is closed, the two PMOS of the element, gates at vss, are the only path between x and out. As the supply settles, x is still above vref and the OTA drives out down. Once out is low, the out-side device has only mid (about 0.6 V) against its gate, below its threshold at ss and 0 C, so the path opens and the loop cannot pull out back up. At tt out and x stay together within 2 mV through the same ramp. A PMOS-only init path cannot hold the loop closed with out near vss at the slow, cold corner. We did not try a fix, since the circuits are outside these runs.
+While init is closed, the two PMOS of the element, gates at vss, are the only path between x and out. As the supply settles, x is still above vref and the OTA drives out down. Once out is low, the out-side device has only mid (about 0.6 V) against its gate, below its threshold at ss and 0 C, so the path opens and the loop cannot pull out back up. At tt out and x stay within 7 mV of each other through the same ramp. A PMOS-only init path cannot hold the loop closed with out near vss at the slow, cold corner. We did not try a fix, since the circuits are outside these runs.
 
 **The output still moves after 500 µs at tt, ff_hot and the fast crossings.** Between 500 µs and 1 ms it rises by 3.3 to 5.9 mV and settles within 1 mV only after 568 to 823 µs, past the startup row's 500 µs. At ss_cold_rc_low it moves by 1.1 mV late in the window as well. The startup bench cannot see this because its window ends at its limit.
