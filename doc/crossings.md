@@ -207,7 +207,7 @@ The startup bench settles within 500 µs at every crossing (472 µs at ff_hot_1v
 | ff_hot_1v65_rc_high | -0.2662 | +0.1856 | +5.725 | 689.2 | 46 |
 | ff_hot_rc_high | -0.2623 | -0.2296 | +5.715 | 790.7 | 38 |
 
-**The preamplifier starts up stuck at ss_cold and ss_cold_rc_low.** After the supply ramp the output sits 0.58 V (ss_cold) and 0.61 V (ss_cold_rc_low) below vref, already while init is closed, and stays there after init and short open. At ss_cold x sits 0.5 mV above vref (a probe of the same deck). The startup row is met at ss_cold (242.81 µs in the CI run of 2026-12-21) because it judges only whether the output has stopped moving, not where. A channel that powers up this way would calibrate with the transconductor's input below its ±0.4 V range. A probe of the same deck at ss_cold with the element's nodes printed (2026-12-21, not kept) shows how it gets there:
+**The preamplifier starts up stuck at ss_cold and ss_cold_rc_low.** After the supply ramp the output sits 0.58 V (ss_cold) and 0.61 V (ss_cold_rc_low) below vref, already while init is closed, and stays there after init and short open. The startup row is met at ss_cold (242.81 µs in the CI run of 2026-12-21) because it judges only whether the output has stopped moving, not where. A channel that powers up this way would calibrate with the transconductor's input below its ±0.4 V range. A probe of the same deck at ss_cold with the element's nodes printed (2026-12-21, not kept) shows how it gets there:
 
 | ss_cold, init closed | out (V) | x (V) | mid (V) | Element gates (V) |
 |---|---|---|---|---|
@@ -216,6 +216,10 @@ The startup bench settles within 500 µs at every crossing (472 µs at ff_hot_1v
 | 60 µs | 0.144 | 0.831 | 0.549 | 0 |
 | 199 µs | 0.247 | 0.825 | 0.638 | 0 |
 
-While init is closed, the two PMOS of the element, gates at vss, are the only path between x and out. As the supply settles, x is still above vref and the OTA drives out down. Once out is low, the out-side device has only mid (about 0.6 V) against its gate, below its threshold at ss and 0 C, so the path opens and the loop cannot pull out back up. At tt out and x stay within 7 mV of each other through the same ramp. A PMOS-only init path cannot hold the loop closed with out near vss at the slow, cold corner. We did not try a fix, since the circuits are outside these runs.
+While init is closed, the two PMOS of the element, gates at vss, are the only path between x and out. As the supply settles, x is still above vref and the OTA drives out down. Once out is low, the out-side device has only mid (about 0.6 V) against its gate, below its threshold at ss and 0 C, so that device is off and the loop cannot pull out back up. At tt out and x stay within 7 mV of each other through the same ramp. A PMOS-only init path cannot hold the loop closed with out near vss at the slow, cold corner. We did not try a fix, since the circuits are outside these runs.
 
 **The output still moves after 500 µs at tt, ff_hot and the fast crossings.** Between 500 µs and 1 ms it rises by 3.3 to 5.9 mV and settles within 1 mV only after 568 to 823 µs, past the startup row's 500 µs. At ss_cold_rc_low it moves by 1.1 mV late in the window as well. The startup bench cannot see this because its window ends at its limit.
+
+## Not run
+
+Only the benches named above ran at the crossings. channel, power, pathdrift, polarity, logic_smoke, preamp_noise, psrr, pr_iv, init_release and preamp_release did not, and no row ran with mismatch samples.

@@ -4,7 +4,7 @@ The preamplifier is built for ±4 mV at the electrode. A larger step at the elec
 
 ## Bench
 
-benches/overload.sp is the preamplifier in the surroundings of benches/preamp_swing.sp: the bias block, the transconductor as load with its outputs near the integrator level, the trim DAC at code 32 and the electrode through 10 kΩ. init and short are open from the start, as after calibration. At 2 ms the electrode steps by 20 mV with 10 µs edges, stays there for 100 ms and returns to vref. The run then continues for 10 s. The deck does this twice, once for each sign of the pulse.
+benches/overload.sp is the preamplifier in the surroundings of benches/preamp_swing.sp: the bias block, the transconductor as load with its outputs near the integrator level, the trim DAC at code 32 and the electrode through 10 kΩ. init and short are open from the start, as after calibration. At 2 ms the electrode steps by 20 mV with 10 µs edges, stays there for 100 ms and returns to vref. The run then continues for 10 s. The deck does this twice, once for each sign of the pulse, and prints each figure with SIGN as pos or neg.
 
 | Figure | Meaning |
 |---|---|
@@ -15,8 +15,9 @@ benches/overload.sp is the preamplifier in the surroundings of benches/preamp_sw
 | overload_SIGN_settle_ms | time from the end of the pulse until the output stays within 1 mV of its level before the pulse |
 | overload_SIGN_band_returned, overload_SIGN_settle_returned | 1 if the output got there within the 10 s, else 0 and no time is printed |
 | overload_SIGN_end_mv, overload_SIGN_slope_mv_per_s | output from its earlier level at the end of the run, and its slope over the last 100 ms |
+| overload_SIGN_x_end_mv | x from its rest level at the end of the run |
 
-The output returns at a rate set by femtoamps into 1 pF, so the deck tightens the charge and voltage tolerances as init_release.sp does. We first timed two runs of 107 ms at tt (8.7 s of CPU time together) and then two runs with 3 s after the pulse (25 s). With 1 ms as the largest time step, a whole run of both pulses takes about one CPU minute per corner, so 10 s after the pulse fits easily and every figure below is a real return. With ngspice's default tolerances the 1 mV time of the positive pulse at tt came out 2.4% longer (1256 against 1227 ms).
+The output returns at a rate set by femtoamps into 1 pF, so the deck tightens the charge and voltage tolerances as init_release.sp does. We first timed two runs of 107 ms at tt (8.7 s of CPU time together) and then two runs with 3 s after the pulse (25 s). With 1 ms as the largest time step, a whole run of both pulses takes about one CPU minute per corner, so 10 s after the pulse fits easily and every recovery below ends inside the run. With ngspice's default tolerances the 1 mV time of the positive pulse at tt came out 2.4% longer (1256 against 1227 ms).
 
 The bench has no rows. It runs from sweeps/overload.toml, which includes the CI configuration and adds the bench, so `signoff sim sweeps/overload.toml overload --corner CORNER` runs it at any corner. `make overload` runs it at tt, ss_cold and ff_hot, two corners at a time, and writes build/overload/table.md.
 
