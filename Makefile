@@ -6,7 +6,7 @@ OUT := build/signoff
 
 include mk/logic.mk
 
-.PHONY: all build channel layout layout-plot test test-signoff test-rtl test-offset pending plots clean
+.PHONY: all build channel layout layout-plot test test-signoff test-rtl test-offset pending plots clean crossings overload
 
 all: build
 
@@ -29,6 +29,16 @@ build/gds/lade_preamp.gds: layout/lade_preamp.py
 
 layout-plot: layout
 	$(PYTHON_KLAYOUT) layout/plot_layout.py build/gds/lade_preamp.gds doc/plots/lade_preamp_layout.png
+
+# Runs outside CI, recorded in doc/crossings.md and doc/overload.md. The
+# scripts' own tests run first.
+crossings:
+	python3 -m unittest discover -s sweeps -p "test_*.py"
+	bash sweeps/crossings.sh
+
+overload:
+	python3 -m unittest discover -s sweeps -p "test_*.py"
+	bash sweeps/overload.sh
 
 pending:
 	@echo "== signoff/pending"
