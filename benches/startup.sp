@@ -13,7 +13,7 @@ vinit init 0 pwl(0 0 10u {vdd} 200u {vdd} 200.002u 0)
 vshort short 0 pwl(0 0 10u {vdd} 216u {vdd} 216.002u 0)
 xdut in vref out vdd 0 iptat b_ota init short lade_preamp
 
-.save v(out) i(vmota) i(vmgm)
+.save v(out) v(vref) i(vmota) i(vmgm)
 .ic v(out)=0 v(xdut.x)=0
 .tran 0.1u 500u uic
 
@@ -36,5 +36,12 @@ echo "out_settle_us = $&out_settle_us"
 echo "b_ota_settle_us = $&b_ota_settle_us"
 echo "b_gm_settle_us = $&b_gm_settle_us"
 echo "settle_us = $&settle_us"
+
+* With init closed the OTA follows vref. A start-up that latches with the
+* element off leaves out far from it, and still settled.
+meas tran out_held find v(out) at=199u
+meas tran vref_held find v(vref) at=199u
+let out_held_mv = 1000 * (out_held - vref_held)
+echo "out_held_mv = $&out_held_mv"
 .endc
 .end
