@@ -18,7 +18,7 @@ build/lade_logic.vvp: LOGIC_BUILD_PARAMETERS := -P lade_logic_top.SETTLE=64 -P l
 build/lade_logic_chan.vvp: LOGIC_BUILD_PARAMETERS := -P lade_logic_top.SETTLE=16 -P lade_logic_top.WINDOW=20 -P lade_logic_top.RELEASE_WAIT=32
 build/lade_logic.vvp build/lade_logic_chan.vvp: benches/cosim/lade_logic_top.sv $(LOGIC_RTL) mk/logic.mk
 	@mkdir -p $(@D)
-	$(LOGIC_IVERILOG) -s lade_logic_top $(LOGIC_BUILD_PARAMETERS) -o $@ $^
+	$(LOGIC_IVERILOG) -s lade_logic_top $(LOGIC_BUILD_PARAMETERS) -o $@ $(filter %.sv,$^)
 
 rtl-test: $(LOGIC_BUILD)/tb_lade_cal.vvp
 	vvp -n $< > $(LOGIC_BUILD)/tb_lade_cal.log; status=$$?; cat $(LOGIC_BUILD)/tb_lade_cal.log; exit $$status
