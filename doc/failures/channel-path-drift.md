@@ -5,3 +5,11 @@ The pathdrift bench holds both converter paths with lade_bias, lade_preamp (inpu
 Without the coupling the same bench gives 21%, and nearly all of it is at code 33: the step from 31 to 33 is 1.82 kHz where the line gives 2.0. Codes 31 and 33 differ in every bit, so this is the DAC's step across its middle code, about 0.2 kHz or 0.17 mV at the transconductor input. The coupling adds about 8% of a step by pulling the two rates together.
 
 The cause of the middle-code step has not been isolated yet (unit drain voltages, switch charge or the steering inverters are the candidates, and the integration error of a 5 ns step is about 0.2 kHz in a 25 us run). The last full run of the day gave -4.37, -0.96, +0.23 and +4.15 kHz with the coupling, which puts code 33 61% of a step off the line while code 31 sits on it, so the middle-code step is the part to chase. The row stays open with one attempt recorded.
+
+## Second attempt: the middle code is not the cause
+
+With the half-swing converter and the DTMOS transconductor, pathdrift at tt (2026-12-21, runs of 25 periods from the 6th rise, 40 us each) gave -7.29, -2.45, -1.15 and +3.14 kHz at codes 27, 31, 33 and 37, 64.6% of a step off the line, now at code 31.
+
+A .op of the DAC alone at every code (bias and DAC, outputs held 0.2 V below vdd, tt) gives steps of 0.593 nA with the 31 to 32 step at 0.598 nA, so the DAC's middle step is within 1% of the others. The deviation comes from the paths themselves. In plain ngspice decks of bias, transconductor, DAC and both paths (no preamplifier, ideal supplies, no wire coupling, tt), code 31 read -0.755, -0.701, -0.258 and +0.053 kHz and code 33 read 1.337, 1.481, 1.923 and 1.669 kHz as ib started 0.05, 0.10, 0.15 and 0.20 V below vdd, with ia always 0.02 V below. The measured rate difference therefore depends on the paths' starting phase by about 0.8 kHz, most of a code step. The two paths pull each other's phase through the blocks they share, and a window much shorter than the beat period reads the free-running difference plus a pull that depends on the phase. Removing the 5 fF wire coupling does not remove it, and neither did 10 pF on b_gm or on b_dac in those decks (code 31 read +0.607 and -1.042 kHz, and -0.348 and -0.915 kHz, at the two phases).
+
+The row stays open. The coupling path inside the transconductor, the DAC and the bias lines has not been isolated, and a bench that averages over the phase (several starting phases, or windows of a whole beat period) would give the line itself. Two attempts are recorded.
