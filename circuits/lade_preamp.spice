@@ -209,8 +209,10 @@ xn_osd3 go iptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58
 * Each device is a 1 um gate ring around its inner diffusion (x, or mid on the out side),
 * with its dummy in the middle, so the inner diffusion touches gate edges only. W is what
 * Magic extracts for the drawn ring, and the areas count the dummy's island too.
-xp_prx mid gxe x vref sky130_fd_pr__pfet_01v8 w=19.23 l=1 ad=8.52 as=3.3 pd=48.06 ps=29.12 $ ring around x and the dummy
-xp_pro mid goe out out sky130_fd_pr__pfet_01v8 w=20.35 l=1 ad=3.56 as=8.92 pd=31.36 ps=50.3 $ same ring around mid
+* The models take a perimeter beyond W as trench sidewall, so each inner terminal gets
+* its own W as perimeter and the dummy's gate edges go on the dummy.
+xp_prx mid gxe x vref sky130_fd_pr__pfet_01v8 w=19.23 l=1 ad=8.52 as=3.3 pd=48.06 ps=19.23 $ ring around x and the dummy
+xp_pro mid goe out out sky130_fd_pr__pfet_01v8 w=20.35 l=1 ad=3.56 as=8.92 pd=20.35 ps=50.3 $ same ring around mid
 
 * gate reservoirs
 * Each holds its gate line within a few tens of mV when the element gate is connected
@@ -248,9 +250,9 @@ xn_io goe runb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 * to vss as the element gate swings the other way, and it takes back the half of the
 * channel charge that lands on its node. Each is a square gate ring of side d around a
 * contacted island of that diffusion, with its poly contact on a hole under its own gate,
-* and extracts as W = 2d + 0.6 and L = (d - 0.3)/2.
-xp_dum x gxd x vref sky130_fd_pr__pfet_01v8 w=7.12 l=1.48 ad=0 as=0 pd=0 ps=0 $ near half of p_prx, set by the release step at three corners
-xp_dumo mid god mid out sky130_fd_pr__pfet_01v8 w=7.68 l=1.62 ad=0 as=0 pd=0 ps=0 $ near half of p_pro, set the same way
+* and extracts as W = 2d + 0.6 and L = (d - 0.3)/2. Its perimeters are its gate edges.
+xp_dum x gxd x vref sky130_fd_pr__pfet_01v8 w=7.12 l=1.48 ad=0 as=0 pd=7.12 ps=7.12 $ near half of p_prx, set by the release step at three corners
+xp_dumo mid god mid out sky130_fd_pr__pfet_01v8 w=7.68 l=1.62 ad=0 as=0 pd=7.68 ps=7.68 $ near half of p_pro, set the same way
 xn_dx gx init gxd vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum switch
 xp_dx gx initb gxd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum switch
 xn_ex gxd initb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum switch

@@ -39,6 +39,10 @@ xdac d5 d4 d3 d2 d1 d0 ia ib vdd 0 b_dac lade_dac
 * default tolerance, as in the release bench.
 .options reltol=1e-5 vntol=1e-8
 
+* With init open, x and mid hang on femtoamps, and a cold start of the second .op
+* can fail to converge at ff_hot. Starting both near vref lets it settle.
+.nodeset v(amp)={vref} v(xpre.x)={vref} v(xpre.mid)={vref}
+
 .control
 set num_threads=1
 
