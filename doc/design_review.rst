@@ -333,8 +333,10 @@ ff_hot.
      - Against a 0.25 V swing each mV of threshold difference is 0.4% of
        rate, and the first-cut comparators give about 3.5 mV σ.
      - low
-     - Not fixed yet. The comparator is to be sized for about 0.5 mV σ at
-       the same delay, with b_ifa and b_ifb from matched legs.
+     - The comparator's input pair is 45 µm² a device, but its PMOS loads
+       leave it at about 1.4 mV σ; larger loads slow it past the rate row.
+       b_ifa and b_ifb come from four common-centroid units each, and the
+       thresholds from res_xhigh_po_0p69 dividers.
      - ``offset`` (paths_mv, 20 samples at every corner): the rate
        difference is about 0.9% (σ) of the rate, 6.8 to 9.1 mV at the
        transconductor input, against the 0.4% planned (failure note
@@ -351,3 +353,134 @@ ff_hot.
      - ``preamp_release`` at every corner (row release_peak: electrode at
        +4 mV through calibration and −4 mV after, output within 0.45 V of
        vref), and ``channel`` (row channel_amp_peak).
+
+Review of the third change
+--------------------------
+
+The transistor runs changed the plan once more: the transconductor's pair
+has its wells on its gates, the converter's dead time and comparator
+offset grew, and the element was resized to rings that can be drawn. These
+changes (doc/plan_changes.md) were read by one reviewer with only the
+specification, the plan and that list, working by hand and with short
+operating points of the kit's models. T1 to T10 are that reading. F1 to F3
+came from the transistor and layout runs themselves. The reading did not
+check the OTA and replica schematics, the DAC's differential error, the
+calibration RTL, CPU time or the level shifts' drive.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 26 33
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - T1
+     - The native output cascode's gate-source voltage spans about 0.22 V
+       over the corners, so at ff, 70 C and 1.65 V the cascode keeps about
+       1.6 U_t at the top of the range.
+     - high
+     - Not fixed. A cascode gate from a replica of tail, pair and cascode
+       is the reviewer's fix.
+     - ``make crossings`` (gm_dc at ff_hot_1v65: cascode 2.26 U_t against
+       4, Gm still within 0.77%); listed under crossings.
+   * - T2
+     - At ss_cold the pair's source sits about 0.20 V above vss at the
+       bottom of the range, short of the tail stack's floor.
+     - medium
+     - Not fixed: about 50 mV more below the input range is needed.
+     - ``gm_dc`` (row gm_tail_floor, 8.3 U_t at ss_cold, listed; gm_flat
+       met).
+   * - T3
+     - From the sheet resistance alone 345 µm of res_xhigh_po_0p35 is
+       about 2 MΩ, and a larger Gm brings the pulse spacing at the fast,
+       low-supply crossing near the synchroniser's 0.75 µs.
+     - medium
+     - The resistor's value in the comments is the one ngspice gives at
+       tt (Gm 0.751 µS). The pulse spacing is not checked.
+     - ``gm_dc`` and ``trim`` print Gm and the trim range; no bench prints
+       the shortest pulse spacing yet.
+   * - T4
+     - With a conversion gain near 95 Hz/µV (about 78 at ss_cold), one
+       count in a 3 ms window is 0.35 to 0.46 mV at the transconductor
+       input, which with the half step leaves little of the 1 mV residual.
+     - low
+     - The gain per corner comes from the channel bench; the search's
+       residual comes with the model.
+     - ``channel`` (gain per corner); the model's calibration over 20
+       samples is not built.
+   * - T5
+     - The larger comparator offset breaks the converter's 3 mV line of
+       the offset budget.
+     - low
+     - Not fixed (see S4); the trim covers the spread.
+     - ``offset`` (paths_mv and untrimmed_mv over 20 samples at every
+       corner).
+   * - T6
+     - The resized element puts a larger diffusion on x, and the drains
+       joined at mid sit in x's well with trench sidewall. At 70 C their
+       junctions are several times the element's conductance, so the
+       output in use differs from the calibrated one by several times the
+       OTA's offset.
+     - high
+     - Not fixed. The schematic gives the gate-bounded inner diffusions
+       their gate edges as perimeter. A smaller x, enclosed mid, or the
+       plan's second calibration pass with init open remain.
+     - ``offset`` (row init_diff, listed: 19 of 20 samples outside ±0.2 mV
+       at ff_hot).
+   * - T7
+     - Ring gates turn poly by 90° on diffusion, which the kit's rule
+       poly.11 forbids; the kit's KLayout deck does not check it.
+     - high
+     - Not fixed. The enclosed x diffusion needs a form the kit allows,
+       which is a change to the plan.
+     - ``signoff/lade_preamp.toml`` drc (Magic: poly.11, poly.7, poly.8,
+       listed).
+   * - T8
+     - With the transconductor's larger input capacitance the
+       preamplifier's loop time constant is about 7.6 µs at tt, so 30 µs
+       levels read the gain 3 to 5% low.
+     - medium
+     - Not fixed: longer levels cost CPU time in the channel bench.
+     - ``channel`` (listed as channel_settling).
+   * - T9
+     - When short opens, the out-side device's channel charge lands on
+       mid, and part of what its dummy does not cancel reaches x.
+     - medium
+     - The dummy on mid was sized by the release step at three corners.
+     - ``init_release`` (row init_step) and ``preamp_release``.
+   * - T10
+     - Each DTMOS source junction is the emitter of a vertical npn, which
+       the FET model leaves out.
+     - low
+     - None possible in ngspice; the datasheet states it.
+     - None.
+   * - F1
+     - With the 4/1 element, the supply ramp at ss_cold left the
+       preamplifier stuck with its output about 0.58 V below vref while
+       init was closed; the start-up row still passed, because it only
+       asked that the output stop moving.
+     - high
+     - The resized element's out-side device is five times wider and
+       starts the loop at every corner; the start-up bench now checks the
+       output's level.
+     - ``startup`` (row startup_level) and the start-up window of
+       ``make crossings``.
+   * - F2
+     - Near zero input the two paths' rate difference moves by about
+       0.8 kHz, most of a code step, with their starting phase: they pull
+       each other through the blocks they share.
+     - medium
+     - Not fixed; the coupling path is not isolated.
+     - ``pathdrift`` (row path_lock, listed).
+   * - F3
+     - Magic writes a node's junction area twice for a device whose source
+       and drain are both on it, so the extracted charge dummies double x's
+       junction and put mid's into the out well.
+     - medium
+     - The locked rows still simulate the preamplifier's schematic; the
+       core's own configuration runs on the extracted cell.
+     - ``signoff/lade_preamp.toml`` (rows core_gain, core_highpass,
+       core_noise); listed as preamp_layout_key.
+

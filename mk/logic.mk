@@ -10,12 +10,12 @@ LOGIC_BUILD := build/logic
 .PHONY: cosim rtl-test rtl-synth
 
 # d_cosim images for circuits/lade_logic.spice, each named by the bench that
-# loads it: 17.5 us windows for logic_smoke; 5 us windows, a 4 us settle and
+# loads it: 17.5 us windows for logic_smoke; 5 us windows, a 2 us settle and
 # 8 us release waits for the channel
 cosim: build/lade_logic.vvp build/lade_logic_chan.vvp
 
 build/lade_logic.vvp: LOGIC_BUILD_PARAMETERS := -P lade_logic_top.SETTLE=64 -P lade_logic_top.WINDOW=70
-build/lade_logic_chan.vvp: LOGIC_BUILD_PARAMETERS := -P lade_logic_top.SETTLE=16 -P lade_logic_top.WINDOW=20 -P lade_logic_top.RELEASE_WAIT=32
+build/lade_logic_chan.vvp: LOGIC_BUILD_PARAMETERS := -P lade_logic_top.SETTLE=8 -P lade_logic_top.WINDOW=20 -P lade_logic_top.RELEASE_WAIT=32
 build/lade_logic.vvp build/lade_logic_chan.vvp: benches/cosim/lade_logic_top.sv $(LOGIC_RTL) mk/logic.mk
 	@mkdir -p $(@D)
 	$(LOGIC_IVERILOG) -s lade_logic_top $(LOGIC_BUILD_PARAMETERS) -o $@ $(filter %.sv,$^)

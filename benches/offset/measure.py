@@ -20,7 +20,8 @@ MIN_PERIODS = 3
 PERIOD_SPREAD = 0.03
 
 # simulator messages that void a run
-FAILURES = ("error", "abort", "iteration limit", "timestep too small", "singular matrix")
+FAILURES = ("error", "abort", "iteration limit", "timestep too small", "singular matrix",
+            "source stepping failed")
 
 
 class MeasureError(Exception):

@@ -17,6 +17,19 @@ for part in ota gm_dac paths; do
   fi
 done
 
+# With init open, x and mid hang on femtoamps, and at some samples no stepping
+# finds the operating point at 1e-15 S. That deck is run again at 1e-14 S,
+# 0.5% of the element's conductance, and the log says so.
+if grep -q "source stepping failed" ota.log; then
+  echo "offset: ota.sp found no operating point at the configured gmin; run again with gmin = 1e-14 S"
+  sed -i 's|^\.nodeset |.options gmin=1e-14\n.nodeset |' ota.sp
+  rm -f ota.log
+  if ! ngspice -b -o ota.log ota.sp > /dev/null 2>&1; then
+    echo "offset: ngspice failed on ota.sp, see $SIGNOFF_DIR/ota.log" >&2
+    exit 1
+  fi
+fi
+
 python3 "$bench/measure.py" "$SIGNOFF_DIR"
 
 # CPU of the run, for the record

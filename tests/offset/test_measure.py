@@ -181,6 +181,15 @@ class WholeRun(unittest.TestCase):
             with self.assertRaises(measure.MeasureError):
                 measure.figures(folder)
 
+    def test_unconverged_operating_point_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_run(folder)
+            log = Path(folder) / "ota.log"
+            lines = log.read_text().splitlines()
+            log.write_text("\n".join([lines[0], "Warning: source stepping failed", lines[1]]) + "\n")
+            with self.assertRaises(measure.MeasureError):
+                measure.figures(folder)
+
 
 if __name__ == "__main__":
     unittest.main()

@@ -73,8 +73,11 @@ The conversion gain comes from the channel bench, which holds every block as tra
 ## Use
 
 ```
-make test       # what CI runs: signoff run on signoff/lade.toml, then the logic's Icarus self-check
+make test       # what CI runs: signoff run on both configurations, the logic's Icarus self-check, the offset script's tests
 make channel    # the channel bench at tt: the code after every window, the kept code and the conversion gain
+make layout     # build/gds/lade_preamp.gds from layout/lade_preamp.py (KLayout's Python)
+make crossings  # outside CI: each block's shortest bench at the corner crossings, recorded in doc/crossings.md
+make overload   # outside CI: recovery from a 20 mV, 100 ms electrode pulse, recorded in doc/overload.md
 ```
 
 The channel bench holds every block as transistors with the logic running in Icarus through d_cosim. During calibration it holds the transconductor's reference 0.3 V low, so the logic must walk the code up to 63, and it takes 11 to 12 minutes of CPU per corner.
@@ -83,6 +86,6 @@ The channel bench holds every block as transistors with the logic running in Ica
 
 ## Sign-off
 
-The project needs the `signoff` command on the PATH, with ngspice, Icarus Verilog, Yosys and the sky130A PDK under `PDK_ROOT`. `signoff run signoff/lade.toml` runs every bench at the three corners of the specification and holds each figure to its row. Only a run whose last line is `SIGNOFF PASS` is signed off. While items stand in `signoff/pending` the run ends `SIGNOFF OPEN`, and those items are what is not met or not built yet.
+The project needs the `signoff` command on the PATH, with ngspice, Icarus Verilog, Yosys, KLayout's Python module and the sky130A PDK under `PDK_ROOT`. `signoff run signoff/lade.toml` runs every bench at the three corners of the specification and holds each figure to its row. `signoff run signoff/lade_preamp.toml` checks the drawn preamplifier core (DRC, LVS, extraction) and runs its gain, high-pass corner and noise on the extracted cell. Only a run whose last line is `SIGNOFF PASS` is signed off. While items stand in `signoff/pending` the run ends `SIGNOFF OPEN`, and those items are what is not met or not built yet.
 
 Further reading: doc/datasheet.md (figures by corner), doc/plan_changes.md (where the circuits depart from the original plan), doc/design_review.rst (faults found in the plan and what covers them), doc/failures/ (design failures met and their fixes).

@@ -23,22 +23,22 @@ The bench has no rows. It runs from sweeps/overload.toml, which includes the CI 
 
 ## Results
 
-`make overload` on 2026-12-21, schematics at the three CI corners:
+`make overload` on 2026-12-21, schematics at the three CI corners, after the element was resized to the rings that the layout draws:
 
 | Corner | Pulse | x step (mV) | x drift in the pulse (mV) | Output 1 ms after, from rest (V) | Back within +/-0.4 V (ms) | Back within 1 mV (ms) | Distance at the end (mV) | Slope at the end (mV/s) | CPU s |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | +20 mV | 12.4 | -0.213 | +0.023 | 0.004608 | 1227 | +0.0371 | -1.16e-05 | 61 |
-| tt | -20 mV | 11.8 | +6.03 | -0.625 | 1866 | 6115 | +0.0373 | -0.000396 | 61 |
-| ss_cold | +20 mV | 13 | -0.157 | +0.016 | 0.006303 | 1472 | -0.0137 | -0.000209 | 62 |
-| ss_cold | -20 mV | 12.3 | +5.85 | -0.580 | 2480 | 8662 | -0.0906 | +0.163 | 62 |
-| ff_hot | +20 mV | 11.8 | -0.284 | +0.031 | 0.00408 | 1030 | +0.00369 | +0.000913 | 57 |
-| ff_hot | -20 mV | 11.6 | +5.07 | -0.549 | 795.4 | 3857 | +0.00376 | -0.00142 | 57 |
+| tt | +20 mV | 12.5 | -0.281 | +0.030 | 0.004589 | 1015 | -0.149 | +0.00356 | 71 |
+| tt | -20 mV | 11.8 | +8.72 | -0.718 | 3082 | 6309 | -0.147 | +0.00311 | 71 |
+| ss_cold | +20 mV | 13.1 | -0.191 | +0.020 | 0.006302 | 1545 | +0.399 | +0.000819 | 64 |
+| ss_cold | -20 mV | 12.3 | +8.63 | -0.658 | 4654 | 9482 | -0.000991 | +1.1 | 64 |
+| ff_hot | +20 mV | 11.9 | -0.42 | +0.046 | 0.004031 | 2803 | +0.0324 | -0.00193 | 82 |
+| ff_hot | -20 mV | 11.6 | +5.53 | -0.602 | 729.3 | 4184 | +0.0261 | +0.00514 | 82 |
 
-The CPU time is that of the whole run at the corner, both pulses together.
+The CPU time is that of the whole run at the corner, both pulses together. An earlier run of the same day, with the first cut's 4/1 element, gave the same picture with shorter times for the negative pulse (1.9 s at tt, 2.5 s at ss_cold and 0.8 s at ff_hot within ±0.4 V).
 
-A positive pulse costs little. The output is back inside ±0.4 V within 5 µs of the pulse's end and within 1 mV after 1.0 to 1.5 s, the time the high-pass at 0.3 to 0.5 Hz needs to remove an error of 16 to 31 mV.
+A positive pulse costs little. The output is back inside ±0.4 V within 7 µs of the pulse's end and within 1 mV after 1.0 to 2.8 s, the time the high-pass needs to remove an error of 20 to 46 mV.
 
-A negative pulse blinds the channel. The output starts 0.55 to 0.63 V below its rest level, about 0.6 pC on C_B, and it stays outside ±0.4 V for 0.8 s at ff_hot, 1.9 s at tt and 2.5 s at ss_cold. It is within 1 mV after 3.9, 6.1 and 8.7 s.
+A negative pulse blinds the channel. The output starts 0.60 to 0.72 V below its rest level, and it stays outside ±0.4 V for 0.7 s at ff_hot, 3.1 s at tt and 4.7 s at ss_cold. It is within 1 mV after 4.2, 6.3 and 9.5 s.
 
 ## Why the two signs differ
 
@@ -49,7 +49,7 @@ x steps by 12 to 13 mV for both signs, which is close to the 14 mV that the desi
 | +20 mV | 0.120 | 0.912 | 0.205 | 0.282 | 0.524 |
 | -20 mV | 1.681 | 0.892 | 0.997 | 1.180 | 0.524 |
 
-With the output low, its level shift bottoms out at 0.28 V and mid follows out down to 0.2 V. The out-side device then has its gate above its source and is off, so x loses only 0.2 mV in 100 ms. With the output high, out is 0.79 V above x, about twice the widest difference in the element's own sweep (pr_iv, ±0.4 V). The out-side device is fully on and pulls mid to about 1.0 V, 0.1 V above x, while the x-side gate stays at its level 0.38 V below vref. The x-side device therefore conducts from mid into x, and x gains 5 to 6 mV in 100 ms. That is about 0.6 pC on the 101 pF at x. After the pulse the output sits below x, where the out-side shift is bottomed out again (0.28 V at 103 ms in the same probe), so the charge flows back at about 120 fA (0.23 V on C_B in 1.9 s at tt).
+With the output low, its level shift bottoms out at 0.28 V and mid follows out down to 0.2 V. The out-side device then has its gate above its source and is off, so x loses only 0.2 mV in 100 ms. With the output high, out is 0.79 V above x, about twice the widest difference in the element's own sweep (pr_iv, ±0.4 V). The out-side device is fully on and pulls mid to about 1.0 V, 0.1 V above x, while the x-side gate stays at its level 0.38 V below vref. The x-side device therefore conducts from mid into x, and x gained 5 to 6 mV in 100 ms in the probe, with the first cut's element (5.5 to 8.7 mV with the resized one). That is 0.6 to 0.9 pC on the 101 pF at x. After the pulse the output sits below x, where the out-side shift is bottomed out again (0.28 V at 103 ms in the same probe), so the charge flows back at about 120 fA (0.23 V on C_B in 1.9 s at tt).
 
 ## What is not covered
 

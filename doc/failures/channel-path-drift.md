@@ -13,3 +13,17 @@ With the half-swing converter and the DTMOS transconductor, pathdrift at tt (202
 A .op of the DAC alone at every code (bias and DAC, outputs held 0.2 V below vdd, tt) gives steps of 0.593 nA with the 31 to 32 step at 0.598 nA, so the DAC's middle step is within 1% of the others. The deviation comes from the paths themselves. In plain ngspice decks of bias, transconductor, DAC and both paths (no preamplifier, ideal supplies, no wire coupling, tt), code 31 read -0.755, -0.701, -0.258 and +0.053 kHz and code 33 read 1.337, 1.481, 1.923 and 1.669 kHz as ib started 0.05, 0.10, 0.15 and 0.20 V below vdd, with ia always 0.02 V below. The measured rate difference therefore depends on the paths' starting phase by about 0.8 kHz, most of a code step. The two paths pull each other's phase through the blocks they share, and a window much shorter than the beat period reads the free-running difference plus a pull that depends on the phase. Removing the 5 fF wire coupling does not remove it, and neither did 10 pF on b_gm or on b_dac in those decks (code 31 read +0.607 and -1.042 kHz, and -0.348 and -0.915 kHz, at the two phases).
 
 The row stays open. The coupling path inside the transconductor, the DAC and the bias lines has not been isolated, and a bench that averages over the phase (several starting phases, or windows of a whole beat period) would give the line itself. Two attempts are recorded.
+
+## Third attempt: longer steering switches
+
+Removing the DAC from those decks cut the phase dependence of code 31 from 0.81 to 0.23 kHz, while ideal sinks in place of the transconductor or ideal bias for the two paths did not reduce it. The DAC's steering switches were 0.5 um long, and each reset of one integrator reached the other through the bit nodes. With switches 2 um long (same W/L) the phase dependence of code 31 fell to 0.10 kHz in the same decks.
+
+pathdrift at tt (2026-12-21) then gave:
+
+| Steering switches | Codes 27, 31, 33, 37 (kHz) | lock_error_pct |
+|---|---|---|
+| 0.42/0.5 a unit (before) | -7.29, -2.45, -1.15, +3.14 | 64.6 |
+| 0.84/1 a unit (kept) | -7.08, -2.25, -0.22, +4.21 | 27.3 |
+| 1.68/2 a unit | -6.60, -2.94, +0.12, +3.58 | 60.1 |
+
+The 1 um switches are kept. With 2 um the larger switch capacitance on the integrators slows both paths and the inner codes move off the line again, so the switch's coupling is not the only part. The row stays open with three attempts recorded.
