@@ -14,3 +14,17 @@ The same runs with gmin at 1e-17 instead of 1e-15 moved ss_cold sample 9 by 3 uV
 ## Fix
 
 Neither copy above is a design. A well on x adds its junction to substrate, and an inner diffusion needs its area. The plan's fallback covers this case: run the last two steps of the search with init open after a settling wait, so the logic trims the offset in use. The other way is a dummy that does not conduct in use, which changes the charge that it takes back at release, so the release bench would have to be run again at three corners. The circuit was not changed, and the row stays open in signoff/pending.
+
+## After the element was resized
+
+The element was then resized to the rings that the layout draws (x-side 19.23/1), which puts 3.30 um2 of x and 8.52 um2 of mid, the latter with trench sidewall, in the vref well. The offset bench at ff_hot (20 samples, 2026-12-21) then read init_diff from -5.84 to +3.62 mV, about five to eight times the OTA's offset.
+
+Part of that was the schematic's bookkeeping. The kit's models take any perimeter beyond W as trench sidewall, and the element's x terminal carried the dummy's gate edges as well as its own (29.12 um against a W of 19.23 um). Each inner terminal now has its own W as perimeter and the dummy's gate edges sit on the dummy. The offset bench of 2026-12-21 then gave:
+
+| Corner | init_diff worst (mV) | Samples outside ±0.2 mV |
+|---|---|---|
+| tt | -0.162 | 0 of 20 |
+| ss_cold | -0.185 | 0 of 20 |
+| ff_hot | -3.76 | 19 of 20 |
+
+At ff_hot the difference is still about five times the OTA's offset. It follows the larger x and mid diffusions in the vref well, which at 70 C conduct several times the element's 3 pS. A smaller x needs a smaller ring, which the extraction does not allow below about 6 um, and mid enclosed by its own ring adds a third gate. Either way the enclosed rings break the kit's rule poly.11, so the x node needs a new form in the plan, and the plan's second calibration pass with init open remains the way to trim the offset in use. The row stays open.
