@@ -37,95 +37,95 @@ ngspice drops the temperature coefficient of res_xhigh_po (-2.3e-3/K at 1700 Ω/
 
 | Run at ff_hot | trim_up (mV) | trim_down (mV) | Limit (mV) |
 |---|---|---|---|
-| circuits as drawn (signoff/lade.toml) | 28.928 | 28.928 | at least 20 |
-| res_xhigh_po at 0.90 (sweeps/r8.toml) | 28.245 | 28.2446 | at least 20 |
+| circuits as drawn (signoff/lade.toml) | 28.303 | 28.303 | at least 20 |
+| res_xhigh_po at 0.90 (sweeps/r8.toml) | 27.630 | 27.631 | at least 20 |
 
-The range drops by 2.4%, where a unit current that ignored the resistor would have lost close to 10%, so the replica does its job, and both trim rows keep 41% of margin.
+The range drops by 2.4%, where a unit current that ignored the resistor would have lost close to 10%, so the replica does its job, and both trim rows keep 38% of margin.
 
 ## Results
 
-`make crossings` on 2026-12-21, on the schematics. Every row of the preamplifier, the trim DAC and the bias is met at every crossing. The transconductor misses its headroom floors at three crossings and the converter its firing rate at one, as listed under Misses below. The start-up bench meets its row everywhere but misses what it does not measure (see Start-up).
+`make crossings` on 2026-12-21, on the schematics as they stand after the transconductor's degeneration was set to 345 um, the element was resized to its drawn rings and the DAC's steering switches were lengthened to 1 um. An earlier run of the same day, on the circuits before those changes, found the preamplifier stuck at start-up at ss_cold; that case is described under Start-up. Misses are listed under Misses below.
 
 ### Preamplifier
 
 | Corner | Row | Figure | Limit | Status |
 |---|---|---|---|---|
-| ss_cold_rc_low | gain | 39.91265 dB | at least 39, at most 41 | met on the schematic |
-| ss_cold_rc_low | highpass | 0.3878712 Hz | at least 0.2, at most 1 | met on the schematic |
-| ss_cold_rc_low | swing | 0.486218 V | at least 0.4 | met on the schematic |
-| ss_cold_rc_low | swing_decay | 0.419266 % | at most 10 | met on the schematic |
-| ss_cold_rc_low | stability | 97.653 deg | at least 60 | met on the schematic |
-| ss_cold_rc_low | stability_init | 85.8634 deg | at least 45 | met on the schematic |
-| ff_hot_1v65_rc_low | gain | 39.86942 dB | at least 39, at most 41 | met on the schematic |
-| ff_hot_1v65_rc_low | highpass | 0.5385231 Hz | at least 0.2, at most 1 | met on the schematic |
-| ff_hot_1v65_rc_low | swing | 0.474797 V | at least 0.4 | met on the schematic |
-| ff_hot_1v65_rc_low | swing_decay | 0.629868 % | at most 10 | met on the schematic |
-| ff_hot_1v65_rc_low | stability | 96.3828 deg | at least 60 | met on the schematic |
-| ff_hot_1v65_rc_low | stability_init | 95.8676 deg | at least 45 | met on the schematic |
-| ff_hot_1v65_rc_high | gain | 39.88935 dB | at least 39, at most 41 | met on the schematic |
-| ff_hot_1v65_rc_high | highpass | 0.4239154 Hz | at least 0.2, at most 1 | met on the schematic |
-| ff_hot_1v65_rc_high | swing | 0.475567 V | at least 0.4 | met on the schematic |
-| ff_hot_1v65_rc_high | swing_decay | 0.445793 % | at most 10 | met on the schematic |
-| ff_hot_1v65_rc_high | stability | 97.2638 deg | at least 60 | met on the schematic |
-| ff_hot_1v65_rc_high | stability_init | 97.2134 deg | at least 45 | met on the schematic |
-| ff_hot_rc_high | gain | 39.89664 dB | at least 39, at most 41 | met on the schematic |
-| ff_hot_rc_high | highpass | 0.411294 Hz | at least 0.2, at most 1 | met on the schematic |
-| ff_hot_rc_high | swing | 0.483243 V | at least 0.4 | met on the schematic |
-| ff_hot_rc_high | swing_decay | 0.485995 % | at most 10 | met on the schematic |
-| ff_hot_rc_high | stability | 97.1412 deg | at least 60 | met on the schematic |
-| ff_hot_rc_high | stability_init | 99.4893 deg | at least 45 | met on the schematic |
+| ss_cold_rc_low | gain | 39.96613 dB | at least 39, at most 41 | met on the schematic |
+| ss_cold_rc_low | highpass | 0.4897804 Hz | at least 0.2, at most 1 | met on the schematic |
+| ss_cold_rc_low | swing | 0.485324 V | at least 0.4 | met on the schematic |
+| ss_cold_rc_low | swing_decay | 0.653238 % | at most 10 | met on the schematic |
+| ss_cold_rc_low | stability | 97.5071 deg | at least 60 | met on the schematic |
+| ss_cold_rc_low | stability_init | 85.4463 deg | at least 45 | met on the schematic |
+| ff_hot_1v65_rc_low | gain | 39.85408 dB | at least 39, at most 41 | met on the schematic |
+| ff_hot_1v65_rc_low | highpass | 0.2630962 Hz | at least 0.2, at most 1 | met on the schematic |
+| ff_hot_1v65_rc_low | swing | 0.473542 V | at least 0.4 | met on the schematic |
+| ff_hot_1v65_rc_low | swing_decay | 0.49938 % | at most 10 | met on the schematic |
+| ff_hot_1v65_rc_low | stability | 96.4018 deg | at least 60 | met on the schematic |
+| ff_hot_1v65_rc_low | stability_init | 98.6312 deg | at least 45 | met on the schematic |
+| ff_hot_1v65_rc_high | gain | 39.87592 dB | at least 39, at most 41 | met on the schematic |
+| ff_hot_1v65_rc_high | highpass | 0.2069629 Hz | at least 0.2, at most 1 | met on the schematic |
+| ff_hot_1v65_rc_high | swing | 0.474554 V | at least 0.4 | met on the schematic |
+| ff_hot_1v65_rc_high | swing_decay | 0.287653 % | at most 10 | met on the schematic |
+| ff_hot_1v65_rc_high | stability | 97.2435 deg | at least 60 | met on the schematic |
+| ff_hot_1v65_rc_high | stability_init | 99.2823 deg | at least 45 | met on the schematic |
+| ff_hot_rc_high | gain | 39.87909 dB | at least 39, at most 41 | met on the schematic |
+| ff_hot_rc_high | highpass | 0.1964444 Hz | at least 0.2, at most 1 | missed on the schematic |
+| ff_hot_rc_high | swing | 0.484088 V | at least 0.4 | met on the schematic |
+| ff_hot_rc_high | swing_decay | 0.340548 % | at most 10 | met on the schematic |
+| ff_hot_rc_high | stability | 97.127 deg | at least 60 | met on the schematic |
+| ff_hot_rc_high | stability_init | 99.8494 deg | at least 45 | met on the schematic |
 
 ### Transconductor
 
 | Corner | Row | Figure | Limit | Status |
 |---|---|---|---|---|
-| ss_cold_rc_low | gm_flat | 0.595286 % | at most 1 | met on the schematic |
-| ss_cold_rc_low | gm_headroom | 4.01029 | at least 4 | met on the schematic |
+| ss_cold_rc_low | gm_flat | 0.800621 % | at most 1 | met on the schematic |
+| ss_cold_rc_low | gm_headroom | 4.01137 | at least 4 | met on the schematic |
 | ss_cold_rc_low | gm_nodes | 1 | at least 1 | met on the schematic |
-| ss_cold_rc_low | gm_tail_floor | 8.40797 | at least 10.3 | missed on the schematic |
-| ss_cold_rc_low | gm_pair_floor | 8.03975 | at least 6 | met on the schematic |
-| ss_cold_rc_low | gm_cascode_floor | 7.75511 | at least 4 | met on the schematic |
-| ff_hot_1v65_rc_low | gm_flat | 0.769427 % | at most 1 | met on the schematic |
-| ff_hot_1v65_rc_low | gm_headroom | 2.25569 | at least 4 | missed on the schematic |
+| ss_cold_rc_low | gm_tail_floor | 8.46549 | at least 10.3 | missed on the schematic |
+| ss_cold_rc_low | gm_pair_floor | 7.9724 | at least 6 | met on the schematic |
+| ss_cold_rc_low | gm_cascode_floor | 7.00149 | at least 4 | met on the schematic |
+| ff_hot_1v65_rc_low | gm_flat | 1.07681 % | at most 1 | missed on the schematic |
+| ff_hot_1v65_rc_low | gm_headroom | 1.7347 | at least 4 | missed on the schematic |
 | ff_hot_1v65_rc_low | gm_nodes | 1 | at least 1 | met on the schematic |
-| ff_hot_1v65_rc_low | gm_tail_floor | 10.393 | at least 10.3 | met on the schematic |
-| ff_hot_1v65_rc_low | gm_pair_floor | 6.74303 | at least 6 | met on the schematic |
-| ff_hot_1v65_rc_low | gm_cascode_floor | 2.25569 | at least 4 | missed on the schematic |
-| ff_hot_1v65_rc_high | gm_flat | 0.428061 % | at most 1 | met on the schematic |
-| ff_hot_1v65_rc_high | gm_headroom | 2.20149 | at least 4 | missed on the schematic |
+| ff_hot_1v65_rc_low | gm_tail_floor | 10.446 | at least 10.3 | met on the schematic |
+| ff_hot_1v65_rc_low | gm_pair_floor | 6.61592 | at least 6 | met on the schematic |
+| ff_hot_1v65_rc_low | gm_cascode_floor | 1.7347 | at least 4 | missed on the schematic |
+| ff_hot_1v65_rc_high | gm_flat | 0.611667 % | at most 1 | met on the schematic |
+| ff_hot_1v65_rc_high | gm_headroom | 1.68112 | at least 4 | missed on the schematic |
 | ff_hot_1v65_rc_high | gm_nodes | 1 | at least 1 | met on the schematic |
-| ff_hot_1v65_rc_high | gm_tail_floor | 10.2705 | at least 10.3 | missed on the schematic |
-| ff_hot_1v65_rc_high | gm_pair_floor | 6.72859 | at least 6 | met on the schematic |
-| ff_hot_1v65_rc_high | gm_cascode_floor | 2.20149 | at least 4 | missed on the schematic |
-| ff_hot_rc_high | gm_flat | 0.306768 % | at most 1 | met on the schematic |
-| ff_hot_rc_high | gm_headroom | 4.18276 | at least 4 | met on the schematic |
+| ff_hot_1v65_rc_high | gm_tail_floor | 10.3064 | at least 10.3 | met on the schematic |
+| ff_hot_1v65_rc_high | gm_pair_floor | 6.59606 | at least 6 | met on the schematic |
+| ff_hot_1v65_rc_high | gm_cascode_floor | 1.68112 | at least 4 | missed on the schematic |
+| ff_hot_rc_high | gm_flat | 0.395777 % | at most 1 | met on the schematic |
+| ff_hot_rc_high | gm_headroom | 4.183 | at least 4 | met on the schematic |
 | ff_hot_rc_high | gm_nodes | 1 | at least 1 | met on the schematic |
-| ff_hot_rc_high | gm_tail_floor | 15.3367 | at least 10.3 | met on the schematic |
-| ff_hot_rc_high | gm_pair_floor | 6.78821 | at least 6 | met on the schematic |
-| ff_hot_rc_high | gm_cascode_floor | 7.21446 | at least 4 | met on the schematic |
+| ff_hot_rc_high | gm_tail_floor | 15.3726 | at least 10.3 | met on the schematic |
+| ff_hot_rc_high | gm_pair_floor | 6.73228 | at least 6 | met on the schematic |
+| ff_hot_rc_high | gm_cascode_floor | 6.61642 | at least 4 | met on the schematic |
 
 ### Trim DAC
 
 | Corner | Row | Figure | Limit | Status |
 |---|---|---|---|---|
-| ss_cold_rc_low | trim_up | 25.6211 mV | at least 20 | met on the schematic |
-| ss_cold_rc_low | trim_down | 25.6206 mV | at least 20 | met on the schematic |
+| ss_cold_rc_low | trim_up | 25.0932 mV | at least 20 | met on the schematic |
+| ss_cold_rc_low | trim_down | 25.0929 mV | at least 20 | met on the schematic |
 | ss_cold_rc_low | trim_sign | 1 | at least 1 | met on the schematic |
 | ss_cold_rc_low | trim_nodes | 1 | at least 1 | met on the schematic |
-| ff_hot_1v65_rc_low | trim_up | 27.964 mV | at least 20 | met on the schematic |
-| ff_hot_1v65_rc_low | trim_down | 27.9638 mV | at least 20 | met on the schematic |
+| ff_hot_1v65_rc_low | trim_up | 27.3531 mV | at least 20 | met on the schematic |
+| ff_hot_1v65_rc_low | trim_down | 27.3529 mV | at least 20 | met on the schematic |
 | ff_hot_1v65_rc_low | trim_sign | 1 | at least 1 | met on the schematic |
 | ff_hot_1v65_rc_low | trim_nodes | 1 | at least 1 | met on the schematic |
-| ff_hot_1v65_rc_high | trim_up | 29.9402 mV | at least 20 | met on the schematic |
-| ff_hot_1v65_rc_high | trim_down | 29.9398 mV | at least 20 | met on the schematic |
+| ff_hot_1v65_rc_high | trim_up | 29.3032 mV | at least 20 | met on the schematic |
+| ff_hot_1v65_rc_high | trim_down | 29.3028 mV | at least 20 | met on the schematic |
 | ff_hot_1v65_rc_high | trim_sign | 1 | at least 1 | met on the schematic |
 | ff_hot_1v65_rc_high | trim_nodes | 1 | at least 1 | met on the schematic |
-| ff_hot_rc_high | trim_up | 30.952 mV | at least 20 | met on the schematic |
-| ff_hot_rc_high | trim_down | 30.9511 mV | at least 20 | met on the schematic |
+| ff_hot_rc_high | trim_up | 30.3 mV | at least 20 | met on the schematic |
+| ff_hot_rc_high | trim_down | 30.2997 mV | at least 20 | met on the schematic |
 | ff_hot_rc_high | trim_sign | 1 | at least 1 | met on the schematic |
 | ff_hot_rc_high | trim_nodes | 1 | at least 1 | met on the schematic |
-| ff_hot | trim_up | 28.928 mV | at least 20 | met on the schematic |
-| ff_hot | trim_down | 28.928 mV | at least 20 | met on the schematic |
+| ff_hot | trim_up | 28.303 mV | at least 20 | met on the schematic |
+| ff_hot | trim_down | 28.3033 mV | at least 20 | met on the schematic |
 | ff_hot | trim_sign | 1 | at least 1 | met on the schematic |
 | ff_hot | trim_nodes | 1 | at least 1 | met on the schematic |
 
@@ -133,20 +133,20 @@ The range drops by 2.4%, where a unit current that ignored the resistor would ha
 
 | Corner | Row | Figure | Limit | Status |
 |---|---|---|---|---|
-| ss_cold_rc_low | ifc_rate | 1.02606 MHz | at least 0.8, at most 1.1 | met on the schematic |
-| ss_cold_rc_low | ifc_current | 1.13705 uA | at most 1.25 | met on the schematic |
-| ss_cold_rc_low | ifc_vmin | 1.37757 V | at least 1.35 | met on the schematic |
+| ss_cold_rc_low | ifc_rate | 1.02579 MHz | at least 0.8, at most 1.1 | met on the schematic |
+| ss_cold_rc_low | ifc_current | 1.13663 uA | at most 1.25 | met on the schematic |
+| ss_cold_rc_low | ifc_vmin | 1.37737 V | at least 1.35 | met on the schematic |
 | ss_cold_rc_low | ifc_nodes | 1 | at least 1 | met on the schematic |
-| ff_hot_1v65_rc_low | ifc_rate | 1.08135 MHz | at least 0.8, at most 1.1 | met on the schematic |
-| ff_hot_1v65_rc_low | ifc_current | 1.27813 uA | at most 1.25 | missed on the schematic |
+| ff_hot_1v65_rc_low | ifc_rate | 1.08134 MHz | at least 0.8, at most 1.1 | met on the schematic |
+| ff_hot_1v65_rc_low | ifc_current | 1.27765 uA | at most 1.25 | missed on the schematic |
 | ff_hot_1v65_rc_low | ifc_vmin | 1.38457 V | at least 1.35 | met on the schematic |
 | ff_hot_1v65_rc_low | ifc_nodes | 1 | at least 1 | met on the schematic |
 | ff_hot_1v65_rc_high | ifc_rate | 0.892055 MHz | at least 0.8, at most 1.1 | met on the schematic |
 | ff_hot_1v65_rc_high | ifc_current | 1.22417 uA | at most 1.25 | met on the schematic |
 | ff_hot_1v65_rc_high | ifc_vmin | 1.39195 V | at least 1.35 | met on the schematic |
 | ff_hot_1v65_rc_high | ifc_nodes | 1 | at least 1 | met on the schematic |
-| ff_hot_rc_high | ifc_rate | 0.76667 MHz | at least 0.8, at most 1.1 | missed on the schematic |
-| ff_hot_rc_high | ifc_current | 1.33051 uA | at most 1.25 | missed on the schematic |
+| ff_hot_rc_high | ifc_rate | 0.76631 MHz | at least 0.8, at most 1.1 | missed on the schematic |
+| ff_hot_rc_high | ifc_current | 1.38124 uA | at most 1.25 | missed on the schematic |
 | ff_hot_rc_high | ifc_vmin | 1.64966 V | at least 1.35 | met on the schematic |
 | ff_hot_rc_high | ifc_nodes | 1 | at least 1 | met on the schematic |
 
@@ -154,71 +154,66 @@ The range drops by 2.4%, where a unit current that ignored the resistor would ha
 
 | Corner | Row | Figure | Limit | Status |
 |---|---|---|---|---|
-| ss_cold_rc_low | startup | 235.43 us | at most 500 | met on the schematic |
-| ff_hot_1v65_rc_low | startup | 472.009 us | at most 500 | met on the schematic |
-| ff_hot_1v65_rc_high | startup | 238.913 us | at most 500 | met on the schematic |
-| ff_hot_rc_high | startup | 229.085 us | at most 500 | met on the schematic |
+| ss_cold_rc_low | startup | 252.676 us | at most 500 | met on the schematic |
+| ss_cold_rc_low | startup_level | -0.8022 mV | at least -5, at most 5 | met on the schematic |
+| ff_hot_1v65_rc_low | startup | 474.49 us | at most 500 | met on the schematic |
+| ff_hot_1v65_rc_low | startup_level | -0.2653 mV | at least -5, at most 5 | met on the schematic |
+| ff_hot_1v65_rc_high | startup | 339.156 us | at most 500 | met on the schematic |
+| ff_hot_1v65_rc_high | startup_level | -0.267 mV | at least -5, at most 5 | met on the schematic |
+| ff_hot_rc_high | startup | 250.078 us | at most 500 | met on the schematic |
+| ff_hot_rc_high | startup_level | -0.2632 mV | at least -5, at most 5 | met on the schematic |
 
 ### Trim DAC, resistors at 0.90 (R8)
 
 | Corner | Row | Figure | Limit | Status |
 |---|---|---|---|---|
-| ff_hot | trim_up | 28.245 mV | at least 20 | met on the schematic |
-| ff_hot | trim_down | 28.2446 mV | at least 20 | met on the schematic |
+| ff_hot | trim_up | 27.63 mV | at least 20 | met on the schematic |
+| ff_hot | trim_down | 27.6306 mV | at least 20 | met on the schematic |
 | ff_hot | trim_sign | 1 | at least 1 | met on the schematic |
 | ff_hot | trim_nodes | 1 | at least 1 | met on the schematic |
-
-The trim table also holds the run at ff_hot on the circuits as drawn, for the comparison above.
 
 ### CPU time of each run (s)
 
 | Bench | ss_cold_rc_low | ff_hot_1v65_rc_low | ff_hot_1v65_rc_high | ff_hot_rc_high | ff_hot |
 |---|---|---|---|---|---|
-| preamp_ac | 6.0 | 4.9 | 6.5 | 6.7 |  |
-| stability | 7.8 | 6.6 | 8.0 | 7.2 |  |
-| preamp_swing | 18.8 | 14.0 | 21.0 | 17.5 |  |
-| gm_dc | 6.7 | 10.0 | 7.6 | 8.7 |  |
-| trim | 9.2 | 26.6 | 31.0 | 34.2 | 31.8 |
-| ifc | 22.7 | 20.6 | 17.5 | 16.8 |  |
-| startup | 28.9 | 27.4 | 20.3 | 20.2 |  |
-| r8_trim |  |  |  |  | 29.6 |
+| preamp_ac | 7.2 | 9.0 | 7.8 | 7.9 |  |
+| stability | 11.1 | 9.8 | 10.3 | 9.2 |  |
+| preamp_swing | 23.0 | 23.2 | 19.5 | 20.9 |  |
+| gm_dc | 11.7 | 13.8 | 14.1 | 13.5 |  |
+| trim | 17.7 | 47.5 | 50.6 | 49.6 | 42.8 |
+| ifc | 32.1 | 30.9 | 25.4 | 27.3 |  |
+| startup | 35.6 | 32.9 | 33.9 | 36.9 |  |
+| r8_trim |  |  |  |  | 41.9 |
 
 ## Misses
 
-**Transconductor, cascode and headroom at ff, 70 C, 1.65 V.** gm_cascode_floor and gm_headroom read 2.26 U_t with low passives and 2.20 U_t with high ones, against 4. The output cascodes are native devices with their gates on the inputs, so at the top of the input range (vref + 0.4 V = 1.225 V) their sources sit about 60 mV above it, and the integrators' lowest level (vdd - 0.30 V = 1.35 V) leaves them 65 to 67 mV. At 1.95 V the same devices keep 7.2 U_t. Gm itself stays flat (gm_flat 0.77% and 0.43%, limit 1%). The plan names this crossing as the tightest for headroom after ss_cold.
+**Preamplifier, high-pass corner at ff_hot_rc_high.** highpass reads 0.196 Hz against at least 0.2 Hz. The element's inner diffusions now carry their gate edges as perimeter, so their junctions no longer add to the element's conductance at 70 C, and the corner rests on the element alone: 0.250 Hz at ff_hot, and lower again with the high capacitor corner's larger C_B. The crossing with high passives and 1.65 V reads 0.207 Hz.
 
-**Transconductor, tail stack at ss_cold_rc_low and ff_hot_1v65_rc_high.** gm_tail_floor reads 8.41 U_t at ss, 0 C, 1.65 V with low passives, against 10.3. The row misses at ss_cold too (8.28 U_t in a single run of gm_dc at ss_cold on the same day), so the low passives are not its cause. At ff, 70 C, 1.65 V with high passives it reads 10.27 U_t. At 1.65 V the input range sits 150 mV lower than at 1.95 V, and the tail stack loses that, which leaves 10.27 U_t there against 15.5 U_t at ff_hot.
+**Transconductor, Gm flatness and cascode headroom at ff, 70 C, 1.65 V.** gm_flat reads 1.08% with low passives (0.61% with high ones), and gm_cascode_floor and gm_headroom read 1.73 and 1.68 U_t against 4. The output cascodes are native devices with their gates on the inputs, so at the top of the input range (vref + 0.4 V = 1.225 V) their sources sit above it, and the integrators' lowest level leaves them about 50 mV. At 1.95 V the same devices keep 6.6 U_t. The lower degeneration (345 um against 382 um) gives the pair's own compression more weight, which takes gm_flat over 1% at this crossing. This is finding T1 of the third review.
 
-**Converter, firing rate at ff_hot_rc_high.** ifc_rate reads 0.767 MHz against 0.8 to 1.1 MHz. Each cycle integrates 0.588 pC (ifc_cv_pc) against 0.493 pC at tt and 0.469 pC at ff_hot (single runs of ifc at those corners on the same day). The threshold is 5/36 of vdd, which is 0.270 V at 1.95 V instead of 0.249 V at 1.8 V, and at the same threshold the charge per cycle is 25% larger at the high capacitor corner than at the low one (0.588 against 0.469 pC, both at 1.95 V). Both add up at this crossing, and with 127 ns of dead time the period is 1.30 µs.
+**Transconductor, tail stack at ss_cold_rc_low.** gm_tail_floor reads 8.47 U_t at ss, 0 C, 1.65 V with low passives, against 10.3. The row misses at ss_cold too (8.31 U_t), so the low passives are not its cause.
 
-**Converter current (a row at tt).** ifc_current reads 1.278 µA at ff_hot_1v65_rc_low and 1.331 µA at ff_hot_rc_high, over the 1.25 µA that holds at tt. It reads 1.459 µA at ff_hot, where CI does not judge it either.
+**Converter, firing rate at ff_hot_rc_high.** ifc_rate reads 0.766 MHz against 0.8 to 1.1 MHz. The threshold is 5/36 of vdd, which is 0.270 V at 1.95 V instead of 0.249 V at 1.8 V, and at the same threshold the charge per cycle is 25% larger at the high capacitor corner than at the low one. Both add up at this crossing, and with about 127 ns of dead time the period is 1.30 us.
+
+**Converter current (a row at tt).** ifc_current reads 1.278 uA at ff_hot_1v65_rc_low and 1.381 uA at ff_hot_rc_high, over the 1.25 uA that holds at tt. CI does not judge it away from tt.
 
 ## Start-up
 
-The startup bench settles within 500 µs at every crossing (472 µs at ff_hot_1v65_rc_low, under 240 µs elsewhere). That figure is the last time the output is more than 1 mV from its level at the end of the run, and the run stops at 500 µs. `make crossings` therefore also runs sweeps/startup_window.sp, the same bench over 1 ms that also prints the output against vref.
+The startup bench settles within 500 us at every crossing (474 us at ff_hot_1v65_rc_low) and now also checks the output against vref just before init opens (row startup_level, within 0.9 mV everywhere). That figure's time is the last time the output is more than 1 mV from its level at the end of the run, and the run stops at 500 us. `make crossings` therefore also runs sweeps/startup_window.sp, the same bench over 1 ms.
 
-| Corner | With init closed, at 199 µs (mV) | At 500 µs (mV) | At 1 ms (mV) | Settled within 1 mV of the level at 1 ms (µs) | CPU s |
-|---|---|---|---|---|---|
-| tt | -0.048 | +0.6962 | +5.51 | 822.8 | 52 |
-| ss_cold | -577.5 | -579.9 | -579.6 | 247.4 | 48 |
-| ff_hot | -0.2604 | +0.092 | +5.57 | 649.3 | 40 |
-| ss_cold_rc_low | -612.6 | -616 | -614.9 | 800.8 | 55 |
-| ff_hot_1v65_rc_low | -0.2645 | +2.252 | +5.6 | 568 | 49 |
-| ff_hot_1v65_rc_high | -0.2662 | +0.1856 | +5.725 | 689.2 | 46 |
-| ff_hot_rc_high | -0.2623 | -0.2296 | +5.715 | 790.7 | 38 |
-
-**The preamplifier starts up stuck at ss_cold and ss_cold_rc_low.** After the supply ramp the output sits 0.58 V (ss_cold) and 0.61 V (ss_cold_rc_low) below vref, already while init is closed, and stays there after init and short open. The startup row is met at ss_cold (242.81 µs in the CI run of 2026-12-21) because it judges only whether the output has stopped moving, not where. A channel that powers up this way would calibrate with the transconductor's input below its ±0.4 V range. A probe of the same deck at ss_cold with the element's nodes printed (2026-12-21, not kept) shows how it gets there:
-
-| ss_cold, init closed | out (V) | x (V) | mid (V) | Element gates (V) |
+| Corner | With init closed, at 199 us (mV) | At 500 us (mV) | At 1 ms (mV) | Settled within 1 mV of the level at 1 ms (us) |
 |---|---|---|---|---|
-| 15 µs | 0.906 | 0.865 | 0.886 | 0 |
-| 30 µs | 0.646 | 0.826 | 0.780 | 0 |
-| 60 µs | 0.144 | 0.831 | 0.549 | 0 |
-| 199 µs | 0.247 | 0.825 | 0.638 | 0 |
+| tt | -0.129 | +0.643 | +5.75 | 792 |
+| ss_cold | -0.870 | +5.60 | +6.10 | 264 |
+| ff_hot | -0.261 | +1.18 | +6.21 | 617 |
+| ss_cold_rc_low | -0.802 | +6.33 | +7.74 | 805 |
+| ff_hot_1v65_rc_low | -0.265 | +3.68 | +5.87 | 540 |
+| ff_hot_1v65_rc_high | -0.267 | +0.738 | +5.96 | 656 |
+| ff_hot_rc_high | -0.263 | +0.109 | +6.24 | 751 |
 
-While init is closed, the two PMOS of the element, gates at vss, are the only path between x and out. As the supply settles, x is still above vref and the OTA drives out down. Once out is low, the out-side device has only mid (about 0.6 V) against its gate, below its threshold at ss and 0 C, so that device is off and the loop cannot pull out back up. At tt out and x stay within 7 mV of each other through the same ramp. A PMOS-only init path cannot hold the loop closed with out near vss at the slow, cold corner. We did not try a fix, since the circuits are outside these runs.
+**The first cut's element stuck at ss_cold.** In the earlier run of the day, with the element's x-side device at 4/1, the output sat 0.58 V (ss_cold) and 0.61 V (ss_cold_rc_low) below vref after the supply ramp, already while init was closed, and stayed there. While init is closed, the two PMOS of the element, gates at vss, are the only path between x and out. As the supply settled, x was still above vref and the OTA drove out down. Once out was low, the out-side device had only mid (about 0.6 V) against its gate, below its threshold at ss and 0 C, so the loop could not pull out back up. The resized element's out-side device is five times wider and keeps the loop closed at every corner above, and the startup bench's new row would catch a stuck start.
 
-**The output still moves after 500 µs at tt, ff_hot and the fast crossings.** Between 500 µs and 1 ms it rises by 3.3 to 5.9 mV and settles within 1 mV only after 568 to 823 µs, past the startup row's 500 µs. At ss_cold_rc_low it moves by 1.1 mV late in the window as well. The startup bench cannot see this because its window ends at its limit.
+**The output still moves after 500 us.** Between 500 us and 1 ms it rises by 0.5 to 6.1 mV and settles within 1 mV only after 540 to 805 us at most corners, past the startup row's 500 us. The startup bench cannot see this because its window ends at its limit.
 
 ## Not run
 
