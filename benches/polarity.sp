@@ -2,7 +2,7 @@ LADE channel core in calibration: rate difference against trim code
 * The core sits as the logic holds it during calibration (init and short
 * asserted, electrode at rest) and the bench sets codes 48 and then 15. Code 48
 * must speed pulse_p against pulse_n and code 15 must slow it, because the
-* search steps up on a positive count difference. A swapped pulse pair flips
+* search raises the code when pulse_n runs faster. A swapped pulse pair flips
 * the sign, and so does a reversed trim bus (48 reads as 3, 15 as 60).
 
 .include ../circuits/lade_chan.spice
