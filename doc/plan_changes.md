@@ -24,12 +24,16 @@ lade_chan has three pins beyond the plan's interface. vrgm is the transconductor
 
 ## Transistor-level short builds of the logic
 
-The benches run the same RTL with shorter parameters, each build named by the bench that loads it. The channel bench uses a 32-clock settle, seven windows of 20 clocks (5 us) and 32 clocks between the release of init, of short and done, so done comes at 73 to 76 us. logic_smoke uses a 64-clock settle and windows of 70 clocks (17.5 us). The full calibration of the plan (2048-clock settle, windows of 0.1 to 1.0 ms and two of 3 ms) is the RTL's default. The logic's Icarus self-check runs the same sequence with windows a quarter of that length (100 to 1000 clocks, 3000 for the final pair) and a 16-clock settle. The model and offset benches, when built, must run the default parameters against the model.
+The benches run the same RTL with shorter parameters, each build named by the bench that loads it. The channel bench uses an 8-clock settle, seven windows of 20 clocks (5 us) and 32 clocks between the release of init, of short and done, so done comes at 71 to 75 us. logic_smoke uses a 64-clock settle and windows of 70 clocks (17.5 us). The full calibration of the plan (2048-clock settle, windows of 0.1 to 1.0 ms and two of 3 ms) is the RTL's default. The logic's Icarus self-check runs the same sequence with windows a quarter of that length (100 to 1000 clocks, 3000 for the final pair) and a 16-clock settle. The model and offset benches, when built, must run the default parameters against the model.
 
 ## Transconductor pair with its wells on its gates
 
-The plan's lvt pair drops 0.30 V from gate to source at ss_cold, which left the tail 0.12 V at the bottom of the input range, and Gm missed 1% there by a wide margin in three designs. Each pair device (nfet_01v8_lvt, 1000/1 in 20 fingers) now sits in its own p-well tied to its gate, which lowers that drop to 0.23 V at ss_cold. Each tail (100/10) is cascoded by a 1000/1 on the tail's own gate, and the output cascodes are native devices (nfet_03v3_nvt) with their gates on that side's input, so the pair's drain follows its source. There is no cascode gate bias, and no replica of tail and pair. Each pair device's deep n-well is tied to its drain, so the p-well junction is bootstrapped and the input sees about 0.42 pF instead of 0.15 pF, which lowers the preamplifier's loop crossover from 25 to about 21 kHz. The source junction of each pair device is forward-biased by its gate-source drop (0.14 to 0.25 V) and draws up to 2.5 nA from its input at ff_hot. The degeneration is 345 um of res_xhigh_po (2.54 MOhm), so Gm is 0.75 uS at tt, which keeps the conversion gain near 95 Hz/uV with the converter's longer dead time. The DAC's replica resistor follows it.
+The plan's lvt pair drops 0.30 V from gate to source at ss_cold, which left the tail 0.12 V at the bottom of the input range, and Gm missed 1% there by a wide margin in three designs. Each pair device (nfet_01v8_lvt, 1000/1 in 20 fingers) now sits in its own p-well tied to its gate, which lowers that drop to 0.23 V at ss_cold. Each tail (100/10) is cascoded by a 1000/1 on the tail's own gate, and the output cascodes are native devices (nfet_03v3_nvt) with their gates on that side's input, so the pair's drain follows its source. There is no cascode gate bias, and no replica of tail and pair. Each pair device's deep n-well is tied to its drain, so the p-well junction is bootstrapped and the input sees about 0.42 pF instead of 0.15 pF, which lowers the preamplifier's loop crossover from 25 to about 21 kHz. The source junction of each pair device is forward-biased by its gate-source drop (0.14 to 0.25 V) and draws up to 2.5 nA from its input at ff_hot. The degeneration is 345 um of res_xhigh_po (2.54 MOhm in ngspice at tt), so Gm is 0.75 uS at tt, which keeps the conversion gain near 95 Hz/uV with the converter's longer dead time. The DAC's replica resistor follows it.
 
 ## Pseudo-resistor sized to what can be drawn
 
 An enclosed gate extracts with W equal to its ring's mean perimeter, so the element's two devices are 19.23/1 and 20.35/1 gate rings, the charge dummies are rings around islands of their own diffusion, and the replicas are 55/1. x's diffusion is 3.30 um2 as drawn. The kit's periphery rule poly.11 forbids 90-degree turns of poly on diffusion, so these rings do not pass Magic's rules, although they pass the kit's KLayout deck and LVS.
+
+## DAC steering switches
+
+The steering switches are 0.84/1 a unit instead of 0.42/0.5. With the shorter switches each reset of one integrator reached the other through the bit nodes, and the two paths pulled each other's phase by most of a code step near zero input.

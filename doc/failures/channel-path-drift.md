@@ -27,3 +27,5 @@ pathdrift at tt (2026-12-21) then gave:
 | 1.68/2 a unit | -6.60, -2.94, +0.12, +3.58 | 60.1 |
 
 The 1 um switches are kept. With 2 um the larger switch capacitance on the integrators slows both paths and the inner codes move off the line again, so the switch's coupling is not the only part. The row stays open with three attempts recorded.
+
+The half-swing converter with the DTMOS transconductor also fires a little slower in this bench, and the 31st rise of a path no longer came inside the 37 us run, so the measure failed. Each code now runs for 40 us.
