@@ -6,7 +6,7 @@ LADE channel with the calibration logic acting, conversion gain after calibratio
 * pulse periods at 0 mV, +4 mV and -4 mV, each level held 30 us (11 us at
 * 0 mV) with the periods of its last 8 us. The logic runs its build
 * with a 2 us settle, 5 us windows and 8 us release waits, so done comes at
-* about 75 us.
+* 71 to 75 us.
 
 .include ../circuits/lade_chan.spice
 .include ../circuits/lade_logic.spice
