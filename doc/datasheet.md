@@ -1,6 +1,6 @@
 # LADE read-out channel datasheet
 
-LADE amplifies an AC-coupled electrode signal of up to ±4 mV by 100, converts it to a differential current and turns that current into two pulse streams whose rate difference is the sample. A start-up calibration trims the channel's offset with a 6-bit current DAC. All figures below come from simulation of the schematics in ngspice with the sky130A models; nothing is drawn yet, so no figure is from an extracted layout, and none comes from the model, which is not built yet.
+LADE amplifies an AC-coupled electrode signal of up to ±4 mV by 100, converts it to a differential current and turns that current into two pulse streams whose rate difference is the sample. A start-up calibration trims the channel's offset with a 6-bit current DAC. All figures below come from simulation in ngspice with the sky130A models. The channel's rows are simulated on the schematics. The preamplifier core is also drawn, and its own configuration runs gain, high-pass corner and noise on the extracted cell. No figure comes from the model, which is not built yet.
 
 ## Pins
 
@@ -14,38 +14,38 @@ LADE amplifies an AC-coupled electrode signal of up to ±4 mV by 100, converts i
 | iref | input | 500 nA into the pin | reference current of the mirror tree |
 | iptat | input | 20 nA at 300.15 K into the pin, proportional to absolute temperature | bias of the pseudo-resistor's replica |
 | clk, rst_n | input | CMOS, 4 MHz | clock and reset of the calibration logic |
-| pulse_p, pulse_n | output | CMOS, one short pulse per firing | about 0.87 MHz each at zero input and trim code 32 (power bench at tt, CI run of 2026-12-21) |
+| pulse_p, pulse_n | output | CMOS, one short pulse per firing | about 0.80 MHz each at zero input and trim code 32 (power bench at tt, CI run of 2026-12-21) |
 | done | output | CMOS | calibration finished |
 
 ## Operation
 
-After rst_n rises the logic holds init and short and leaves the trim code at 32 for 2048 clocks. With init closed the OTA follows vref, so the preamplifier output carries only its own offset. The logic then counts both pulse streams over windows of 0.1 to 1.0 ms and steps the code by 16, 8, 4, 2 and 1: a positive count difference (pulse_p faster) lowers the code, a negative one raises it and zero keeps it. The chosen code and its neighbour on the side of the last sign are counted once more over 3 ms each and the better one is kept. Then init opens, 64 clocks later short opens, 64 clocks after that done rises and the logic stops its own clock. The order matters: with init still conducting when short opens, the electrode's voltage would be stored on C_A and the output would clip when the electrode moves by its full range.
+After rst_n rises the logic holds init and short and leaves the trim code at 32 for 2048 clocks. With init closed the OTA follows vref, so the preamplifier output carries only its own offset. The logic then counts both pulse streams over windows of 0.1 to 1.0 ms and steps the code by 16, 8, 4, 2 and 1: a positive count difference (pulse_p faster) lowers the code, a negative one raises it and zero keeps it. The chosen code and its neighbour on the side of the last sign are counted once more over 3 ms each and the better one is kept. Then init opens, 64 clocks later short opens, 64 clocks after that done rises and the logic stops its own clock. While short is asserted, a series switch disconnects the electrode from C_A's bottom plates and a second switch holds those plates at vref, so nothing of the electrode's voltage is stored on C_A. init opens first and short only afterwards, so C_A holds the OTA's offset alone when the electrode is connected again, and the output then follows the electrode's deviation from vref.
 
 A positive input lowers the preamplifier output, which raises the current sunk from path a, so pulse_p speeds up. The DAC adds (2c − 63) unit currents to the difference of the two sink currents, so code 63 cancels the most positive offset at the transconductor input.
 
 ## Performance
 
-The table is spec/table.md of the CI run of 2026-12-21 (`bash .ci/run` in a clean clone with an empty HOME, 8 cores, 12.6 minutes of wall time), copied unchanged. Every figure comes from the schematics at the corners tt, ss_cold and ff_hot. Nothing is drawn yet, so the rows marked (extracted) were simulated on the schematic, and the model is not built. A row marked not measured or missed is listed with its reason in signoff/pending.
+The table is spec/table.md of the CI run of 2026-12-21 at commit b81bea7 (`bash .ci/run` in a clean clone with an empty HOME, 8 cores, 23.5 minutes of wall time), copied unchanged. Every figure of the channel configuration comes from the schematics at the corners tt, ss_cold and ff_hot, so the rows marked (extracted) were simulated on the preamplifier's schematic there; the same three rows on the extracted core follow below. The model is not built. A row marked not measured or missed is listed with its reason in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Preamplifier gain at 10 Hz (extracted) | at least 39, at most 41 | 39.916 | dB | ss_cold | 39.916 | 39.945 | met on the schematic |
-| Preamplifier high-pass corner (extracted) | at least 0.2, at most 1 | 0.3048 | Hz | ss_cold | 0.3048 | 0.52735 | met on the schematic |
-| Input-referred noise, 1 to 200 Hz, estimated from .noise (extracted) | at most 8 | 2.5624 | uVrms | ss_cold | 2.54 | 2.5624 | met on the schematic |
-| Input-referred supply rejection at 50 Hz | at least 60 | 81.148 | dB | ss_cold | 81.148 | 85.209 | met on the schematic |
-| Trim range above zero, referred to the transconductor input | at least 20 | 25.795 | mV | ss_cold | 25.795 | 28.204 | met on the schematic |
-| Trim range below zero, referred to the transconductor input | at least 20 | 25.789 | mV | ss_cold | 25.789 | 28.203 | met on the schematic |
+| Preamplifier gain at 10 Hz (extracted) | at least 39, at most 41 | 39.857 | dB | ff_hot | 39.857 | 39.994 | met on the schematic |
+| Preamplifier high-pass corner (extracted) | at least 0.2, at most 1 | 0.24961 | Hz | ff_hot | 0.24961 | 0.55666 | met on the schematic |
+| Input-referred noise, 1 to 200 Hz, estimated from .noise (extracted) | at most 8 | 2.5984 | uVrms | ss_cold | 2.566 | 2.5984 | met on the schematic |
+| Input-referred supply rejection at 50 Hz | at least 60 | 81.145 | dB | ss_cold | 81.145 | 85.251 | met on the schematic |
+| Trim range above zero, referred to the transconductor input | at least 20 | 26.802 | mV | ss_cold | 26.802 | 28.303 | met on the schematic |
+| Trim range below zero, referred to the transconductor input | at least 20 | 26.801 | mV | ss_cold | 26.801 | 28.303 | met on the schematic |
 | Residual offset after calibration, referred to the transconductor input (model, transistor mismatch) | at most 1 |  | mV |  |  |  | not measured |
-| Supply power | at most 30 | 16.584 | uW | tt | 16.584 | 16.584 | met on the schematic |
-| Offset before trim, referred to the transconductor input (transistor mismatch) | no limit |  | mV |  |  |  | not measured (stretch) |
+| Supply power | at most 30 | 17.469 | uW | tt | 17.469 | 17.469 | met on the schematic |
+| Offset before trim, referred to the transconductor input (transistor mismatch) | no limit | 1.9065 | mV | tt sample 1 | -14.434 | 15.887 | measured on the schematic (stretch) |
 | Calibration time (model) | at most 10 |  | ms |  |  |  | not measured (stretch) |
 | Conversion nonlinearity over the 4 mV input range, share of full scale (model) | at most 0.25 |  | % |  |  |  | not measured (stretch) |
-| Preamplifier output swing about its quiescent level | at least 0.4 | 0.48608 | V | tt | 0.48608 | 0.48616 | met on the schematic |
-| Preamplifier loop phase margin, amplifying | at least 60 | 97.469 | deg | ff_hot | 97.469 | 99.608 | met on the schematic |
-| Preamplifier loop phase margin, initialisation switch closed | at least 45 | 94.95 | deg | ss_cold | 94.95 | 98.904 | met on the schematic |
-| Settling of bias and preamplifier after the supply ramp | at most 500 | 242.81 | us | ss_cold | 227.07 | 242.81 | met on the schematic |
-| Conversion gain, count-difference rate per input microvolt, typical | at least 90, at most 150 | 94.854 | Hz/uV | tt | 94.854 | 94.854 | met on the schematic |
-| Conversion gain, count-difference rate per input microvolt | at least 60, at most 200 | 78.856 | Hz/uV | ss_cold | 78.856 | 116.95 | met on the schematic |
+| Preamplifier output swing about its quiescent level | at least 0.4 | 0.483 | V | ff_hot | 0.483 | 0.48541 | met on the schematic |
+| Preamplifier loop phase margin, amplifying | at least 60 | 96.293 | deg | ff_hot | 96.293 | 98.673 | met on the schematic |
+| Preamplifier loop phase margin, initialisation switch closed | at least 45 | 89.367 | deg | ss_cold | 89.367 | 99.603 | met on the schematic |
+| Settling of bias and preamplifier after the supply ramp | at most 500 | 425.73 | us | ff_hot | 244.28 | 425.73 | met on the schematic |
+| Conversion gain, count-difference rate per input microvolt, typical | at least 90, at most 150 | 96.605 | Hz/uV | tt | 96.605 | 96.605 | met on the schematic |
+| Conversion gain, count-difference rate per input microvolt | at least 60, at most 200 | 76.836 | Hz/uV | ss_cold | 76.836 | 119.36 | met on the schematic |
 | Model against transistors, count-difference rate over the input range, share of full scale | at most 3 |  | % |  |  |  | not measured |
 | Self-checking bench of the calibration logic around the model: failed cases | at most 0 |  |  |  |  |  | not measured |
 | Self-checking bench of the calibration logic: cases run | at least 8 |  |  |  |  |  | not measured |
@@ -53,49 +53,125 @@ The table is spec/table.md of the CI run of 2026-12-21 (`bash .ci/run` in a clea
 | Routing violations in the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack at the slow and fast Liberty corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at the slow and fast Liberty corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Pseudo-resistor current reaching x over out - x of -0.4 to +0.4 V, as a multiple of iptat/262144 | at most 20 | 3.2218 |  | ff_hot | 2.5142 | 3.2218 | met on the schematic |
-| Output 10 ms after a 4 mV input step, worst polarity, against a linear decay at iptat/262144 into C_B, as a share of the output step | at most 10 | 0.6789 | % | ff_hot | 0.28645 | 0.6789 | met on the schematic |
-| Output 10 ms after init opens against just before, with short released 16 us after init | at least -0.2, at most 0.2 | 0.0765 | mV | tt | -0.0263 | 0.0765 | met on the schematic |
-| Largest forward bias of a diffusion in x's well over the element's +/-0.4 V sweep (about U_t or less) | at most 35 | 26.194 | mV | ff_hot | 22.487 | 26.194 | met on the schematic |
+| Pseudo-resistor current reaching x over out - x of -0.4 to +0.4 V, as a multiple of iptat/262144 | at most 20 | 3.5826 |  | tt | 3.0848 | 3.5826 | met on the schematic |
+| Output 10 ms after a 4 mV input step, worst polarity, against a linear decay at iptat/262144 into C_B, as a share of the output step | at most 10 | 0.58876 | % | tt | 0.47044 | 0.58876 | met on the schematic |
+| Output 10 ms after init opens against just before, with short released 16 us after init | at least -0.2, at most 0.2 | -0.1308 | mV | ss_cold | -0.1308 | 0.0858 | met on the schematic |
+| Largest forward bias of a diffusion in x's well over the element's +/-0.4 V sweep (about U_t or less) | at most 35 | 22.453 | mV | ss_cold | 6.4389 | 22.453 | met on the schematic |
+| Largest output excursion about vref after release, the electrode at +4 mV through calibration and at -4 mV 30 us after short opens | at most 0.45 | 0.39516 | V | tt | 0.39179 | 0.39516 | met on the schematic |
+| Preamplifier output against vref with init closed, just before init opens in the start-up bench; a start-up with the element off holds out hundreds of mV away | at least -5, at most 5 | -0.8695 | mV | ss_cold | -0.8695 | -0.1286 | met on the schematic |
 | Trim range straddles zero: codes 0 and 63 null at opposite input polarities | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Trim bench bias nodes inside the rails (no false operating point of the poly resistors) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Transconductance within 1% of its value at zero over +/-0.4 V at the swept input, outputs at vdd and vdd - 0.5 V | at most 1 | 16.621 | % | ss_cold | 1.1919 | 16.621 | missed on the schematic |
-| Smallest V_DS of any transconductor device over +/-0.4 V, in U_t at the corner's temperature | at least 4 | 4.332 |  | ff_hot | 4.332 | 5.0987 | met on the schematic |
+| Transconductance within 1% of its value at zero over +/-0.4 V at the swept input, outputs at vdd and vdd - 0.32 V | at most 1 | 0.8818 | % | ff_hot | 0.35601 | 0.8818 | met on the schematic |
+| Smallest V_DS of any transconductor device over +/-0.4 V, in U_t at the corner's temperature | at least 4 | 4.0085 |  | ss_cold | 4.0085 | 4.1839 | met on the schematic |
 | Transconductor bench bias nodes inside the rails (no false operating point of the poly resistors) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Converter path firing rate at 0.5 uA sink | at least 0.8, at most 1.1 | 0.86225 | MHz | ss_cold | 0.86225 | 0.93777 | met on the schematic |
-| Converter path supply current with its bias leg, at 0.5 uA sink, averaged over whole periods | at most 1.25 | 0.89852 | uA | tt | 0.89852 | 0.89852 | met on the schematic |
+| Smallest voltage across the tail stack (tail and tail cascode) over +/-0.4 V, at the bottom of the range, in U_t at the corner's temperature. In weak inversion the stack's output conductance is (I/U_t) exp(-V/U_t), as for one device across the stack's voltage V, so 0.3% of Gm needs V >= U_t ln(I/(0.003 Gm U_t)), 9.3 U_t at ss_cold. The kit's models of the drawn stack need 9.4, 10.3 and 8.4 U_t at tt, ss_cold and ff_hot, and the floor takes the largest. | at least 10.3 | 8.3149 |  | ss_cold | 8.3149 | 15.512 | missed on the schematic |
+| Smallest input pair V_DS over +/-0.4 V (at the top of the range), in U_t at the corner's temperature | at least 6 | 6.7429 |  | ff_hot | 6.7429 | 7.9629 | met on the schematic |
+| Smallest output cascode V_DS over +/-0.4 V, outputs down to vdd - 0.32 V, in U_t at the corner's temperature | at least 4 | 6.6794 |  | ff_hot | 6.6794 | 7.295 | met on the schematic |
+| Converter path firing rate at 0.5 uA sink | at least 0.8, at most 1.1 | 0.85055 | MHz | ss_cold | 0.85055 | 0.93815 | met on the schematic |
+| Converter path supply current with its bias leg, at 0.5 uA sink, averaged over whole periods | at most 1.25 | 1.1948 | uA | tt | 1.1948 | 1.1948 | met on the schematic |
+| Lowest integrator level during a cycle at 0.74 uA sink, comparator overshoot included | at least 1.35 | 1.3848 | V | ss_cold | 1.3848 | 1.6427 | met on the schematic |
+| Converter bench thresholds and bias inside their ranges (no false operating point of the poly resistors) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Calibration logic in ngspice with pulse_p faster than pulse_n: kept trim code | at least 0, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Calibration logic in ngspice, short build: time from reset release to done | at least 150, at most 220 | 184.36 | us | tt | 184.36 | 184.36 | met on the schematic |
-| Two-path rate difference near zero input: worst deviation of codes 31 to 33 from the line through codes 27 and 37, share of one code step | at most 10 | 50.563 | % | tt | 50.563 | 50.563 | missed on the schematic |
+| Calibration logic in ngspice, short build: time from reset release to done | at least 150, at most 220 | 184.61 | us | tt | 184.61 | 184.61 | met on the schematic |
+| Two-path rate difference near zero input: worst deviation of codes 31 to 33 from the line through codes 27 and 37, share of one code step | at most 10 | 27.284 | % | tt | 27.284 | 27.284 | missed on the schematic |
 | Trim code kept by the logic in the channel bench, with the transconductor's reference held 0.3 V low during calibration | at least 63, at most 63 | 63 |  | tt | 63 | 63 | met on the schematic |
-| Preamplifier output excursion about vref in the channel bench after done, electrode at 0, +4 and -4 mV | at most 0.45 | 0.3914 | V | ff_hot | 0.376 | 0.3914 | met on the schematic |
-| Short-build calibration finished before the channel bench stops the clock and removes the injected offset | at most 78 | 75.853 | us | ss_cold | 73.102 | 75.853 | met on the schematic |
+| Preamplifier output excursion about vref in the channel bench after done, electrode at 0, +4 and -4 mV | at most 0.45 | 0.38372 | V | ff_hot | 0.36359 | 0.38372 | met on the schematic |
+| Short-build calibration finished before the channel bench stops the clock and removes the injected offset | at most 78 | 74.602 | us | ss_cold | 71.352 | 74.602 | met on the schematic |
+| Channel core in calibration: rate difference (pulse_p minus pulse_n) at trim code 48 less that at code 15 | at least 15, at most 60 | 24.522 | kHz | ss_cold | 24.522 | 37.573 | met on the schematic |
+| Widest code-to-code step of the trim DAC under mismatch, outputs held at vdd - 0.125 V, referred to the transconductor input; the residual after calibration is half the widest step plus the counting error, so 1.2 mV leaves the 1 mV residual its margin | at most 1.2 | 1.0753 | mV | tt sample 17 | 0.81957 | 1.0753 | met on the schematic |
+| Narrowest code-to-code step of the trim DAC under mismatch, referred to the transconductor input; a negative step is a non-monotonic code, where the search can settle on the wrong side | at least 0 | 0.51003 | mV | ss_cold sample 10 | 0.51003 | 0.94152 | met on the schematic |
+| Preamplifier output in use (init and short open) less that with init closed, from two operating points under mismatch; calibration trims the second, so they must agree as closely as the release step of init_step | at least -0.2, at most 0.2 | -3.7629 | mV | ff_hot sample 6 | -3.7629 | 2.8721 | missed on the schematic |
+
+The drawn preamplifier core has its own configuration, signoff/lade_preamp.toml. Its rows run the core alone, fed from bench currents and loaded by a capacitor in place of the transconductor, on the netlist extracted from the layout (same CI run):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Gain at 10 Hz of the extracted preamplifier core | at least 39, at most 41 | 39.903 | dB | ss_cold | 39.903 | 39.961 | met |
+| High-pass corner of the extracted preamplifier core | at least 0.2, at most 1 | 0.95769 | Hz | ff_hot | 0.30989 | 0.95769 | met |
+| Input-referred noise of the extracted core, 1 to 200 Hz, estimated from .noise | at most 8 | 2.5688 | uVrms | ss_cold | 2.483 | 2.5688 | met |
 
 ![Preamplifier gain at tt](plots/preamp_ac.png)
 
-The plot is drawn by scripts/plot_datasheet.py (`make plots`) from the data that the preamp_ac bench wrote at tt in the CI run named above. It shows the closed-loop response from in to out, 39.95 dB in band with the high-pass corner at 0.41 Hz.
+The plot is drawn by scripts/plot_datasheet.py (`make plots`) from the data that the preamp_ac bench wrote at tt in the CI run named above. It shows the closed-loop response from in to out, 39.99 dB in band with the high-pass corner at 0.56 Hz.
 
 ## Conversion gain
 
-The conversion gain is measured by the channel bench with every block as transistors and the calibration logic running in Icarus. The logic runs a short build (8 us settle, 5 us windows, 8 us between the release of init, of short and done), and during calibration the bench holds the transconductor's reference 0.3 V below vref, far outside the trim range, so the search must walk the code 32, 48, 56, 60, 62, 63. The offset is removed once done has risen. The electrode then rests at 0 mV for 11 us, steps to +4 mV for 30 us and to -4 mV for 30 us, and each path's rate comes from its whole pulse periods in the last 8 us of each level. The gain is the rate difference at +4 mV less that at -4 mV, divided by 8 mV.
+The conversion gain is measured by the channel bench with every block as transistors and the calibration logic running in Icarus. The logic runs a short build (2 us settle, 5 us windows, 8 us between the release of init, of short and done), and during calibration the bench holds the transconductor's reference 0.3 V below vref, far outside the trim range, so the search must walk the code 32, 48, 56, 60, 62, 63. The offset is removed once done has risen. The electrode then rests at 0 mV for 11 us, steps to +4 mV for 30 us and to -4 mV for 30 us, and each path's rate comes from its whole pulse periods in the last 8 us of each level. The gain is the rate difference at +4 mV less that at -4 mV, divided by 8 mV.
 
-| Corner | Gain (Hz/uV) | Rate difference at +4 mV (kHz) | at -4 mV (kHz) | Code kept |
-|---|---|---|---|---|
-| tt | 94.9 | 404.8 | -354.1 | 63 |
-| ss_cold | 78.9 | 328.3 | -302.5 | 63 |
-| ff_hot | 117.0 | 508.4 | -427.2 | 63 |
+| Corner | Gain (Hz/uV) | Rate difference at +4 mV (kHz) | at -4 mV (kHz) | at 0 mV (kHz) | Code kept | done (us) |
+|---|---|---|---|---|---|---|
+| tt | 96.6 | 415.7 | -357.1 | 12.7 | 63 | 72.9 |
+| ss_cold | 76.8 | 325.8 | -288.9 | 14.6 | 63 | 74.6 |
+| ff_hot | 119.4 | 515.8 | -439.1 | 7.9 | 63 | 71.4 |
 
-These figures come from the CI run named above. The difference between the two levels is asymmetric about zero because code 63 leaves an offset of about -25 mV at the transconductor input. At the end of each level the preamplifier output was still settling, 1 to 11% short of the step that preamp_swing reads after 200 us (about 5% at tt), so the figures read low by about that much. The cause of the slow part is not found yet.
+These figures come from the CI run named above. The rate difference is asymmetric about zero because code 63 leaves an offset at the transconductor input. The preamplifier's closed loop settles with a time constant of about 7 us, so each 30 us level is about four time constants and the output at its end is 1 to 4% short of settled, and the gain reads low by about that much. The converter's dead time (128 to 140 ns) lowers the gain by about 6% against the plan's first figure, and the transconductor's Gm of 0.75 uS at tt (degeneration of 2.54 MOhm) was chosen to keep the typical gain near 95 Hz/uV.
 
 ![Calibration in the channel bench at tt](plots/channel_calibration.png)
 
 The plot is drawn by the same script from the trajectory that the channel bench wrote at tt in that run. The upper panel shows the trim code with init, short and done, the lower one the preamplifier output through the 0 mV, +4 mV and -4 mV levels.
 
+## Offset before trim
+
+The offset bench runs the blocks under mismatch, 20 samples at each corner, and refers every part to the transconductor input: the OTA with init closed, the transconductor's pair and tails, the two converter paths' rate difference at equal sink currents (dead time included) and the DAC at code 32. The trim range is at least 26.8 mV each way at every corner (trim_up and trim_down above). The figures below are the samples of the CI run named above; a positive offset acts like the preamplifier output above vref.
+
+### tt (20 samples)
+| Figure | Mean | Sigma | Worst | Unit |
+|---|---|---|---|---|
+| untrimmed_mv | -1.35 | 7.44 | 13.52 | mV |
+| ota_mv | -0.01 | 0.40 | -0.63 | mV |
+| gm_mv | -0.46 | 1.42 | 2.65 | mV |
+| paths_mv | -0.45 | 7.11 | -13.70 | mV |
+| dac32_mv | -0.43 | 0.06 | -0.54 | mV |
+| init_diff_mv | -0.01 | 0.10 | -0.16 | mV |
+| dac_step_worst_mv | 0.94 | 0.06 | 1.08 | mV |
+| dac_step_min_mv | 0.78 | 0.08 | 0.56 | mV |
+
+### ss_cold (20 samples)
+| Figure | Mean | Sigma | Worst | Unit |
+|---|---|---|---|---|
+| untrimmed_mv | -1.87 | 8.87 | 15.89 | mV |
+| ota_mv | 0.01 | 0.41 | -0.64 | mV |
+| gm_mv | -0.56 | 1.76 | 3.30 | mV |
+| paths_mv | -0.91 | 8.49 | -15.55 | mV |
+| dac32_mv | -0.42 | 0.06 | -0.53 | mV |
+| init_diff_mv | -0.01 | 0.11 | -0.19 | mV |
+| dac_step_worst_mv | 0.91 | 0.06 | 1.06 | mV |
+| dac_step_min_mv | 0.75 | 0.08 | 0.51 | mV |
+
+### ff_hot (20 samples)
+| Figure | Mean | Sigma | Worst | Unit |
+|---|---|---|---|---|
+| untrimmed_mv | -1.18 | 6.37 | -11.47 | mV |
+| ota_mv | -0.12 | 0.39 | -0.71 | mV |
+| gm_mv | -0.37 | 1.08 | 1.96 | mV |
+| paths_mv | -0.26 | 6.17 | -12.41 | mV |
+| dac32_mv | -0.44 | 0.05 | -0.53 | mV |
+| init_diff_mv | -0.58 | 2.09 | -3.76 | mV |
+| dac_step_worst_mv | 0.94 | 0.05 | 1.07 | mV |
+| dac_step_min_mv | 0.81 | 0.07 | 0.60 | mV |
+
+The converter paths carry most of the spread, because each comparator's threshold varies by about 1.4 mV (sigma) against the 0.25 V swing. Three sigma of the untrimmed offset is 22, 27 and 19 mV at tt, ss_cold and ff_hot, inside the trim range except at ss_cold, where it reaches it. init_diff is the output in use less the output during calibration. At ff_hot it is several times the OTA's offset, because the larger junctions of the drawn element's x and mid diffusions conduct several times the element's 3 pS at 70 C, so calibration with init closed does not trim the offset in use there. The residual after calibration needs the model and is not given yet.
+
+## Overload recovery
+
+An electrode step far beyond 4 mV drives the OTA to a rail and knocks x away from vref, and x returns only at the element's femtoamp current. `make overload` puts a 20 mV, 100 ms pulse of each sign on the electrode after calibration at each corner (2026-12-21). After a positive pulse the output is back within ±0.4 V of vref in under 7 us and within 1 mV after 1.0 to 2.8 s. After a negative pulse it starts 0.60 to 0.72 V below its rest level, stays outside ±0.4 V for 0.7 s at ff_hot, 3.1 s at tt and 4.7 s at ss_cold, and is within 1 mV after 4.2 to 9.5 s. The channel has no overload mode, so a host should treat samples during such a recovery as invalid.
+
+## Corner crossings
+
+`make crossings` runs each block's shortest bench at corners that CI does not run: ss at 0 C and 1.65 V with low passives, ff at 70 C and 1.65 V with low and with high passives, and ff at 70 C and 1.95 V with high passives, plus the trim bench with every res_xhigh_po at 0.90 of its resistance at ff_hot. In the run of 2026-12-21 the preamplifier's high-pass corner reads 0.196 Hz at ff with high passives and 1.95 V (limit 0.2), the transconductor's Gm flatness 1.08% and its output cascode 1.7 U_t at ff, 70 C and 1.65 V, and the converter's rate 0.766 MHz at ff with high passives and 1.95 V (limit 0.8). The trim range and the bias meet their rows at every crossing.
+
+## Layout
+
+![Preamplifier core layout](plots/lade_preamp_layout.png)
+
+The preamplifier core (OTA, pseudo-resistor with its replicas and level shifts, init and short switches, and an 11 by 11 array of 1 pF MIM units with C_B at the centre) is drawn by layout/lade_preamp.py and measures 1074 um by 316 um. It passes the kit's KLayout deck and LVS. Magic's rules flag the element's ring gates and the dummies inside them (poly.11, no 90 degree turns of poly on diffusion, and poly.7 and poly.8 at each ring's notch), so the core does not pass DRC yet. The enclosed x diffusion that the ring gives needs another form that the kit allows. The plot is drawn by layout/plot_layout.py from the GDS.
+
 ## What the simulations do not contain
 
-- The gate-edge leakage of x's diffusion is not modelled by the kit. The schematic gives that diffusion the area and perimeter of an enclosed gate, and the datasheet figures of the high-pass corner at 70 C rest on that.
-- The transconductor's input devices sit in their own p-wells on deep n-well, tied to their sources. The deep n-well junctions are not in the schematic.
-- ngspice drops the temperature coefficient of res_xhigh_po, and its model gives that resistor almost no thermal noise in .noise (1.9 nV/√Hz at 1 Hz for 2.8 MΩ). Referred to the electrode through the preamplifier's gain of 100, the missing noise of the degeneration is about 0.03 µVrms over 1 to 200 Hz, estimated by hand.
+- The kit models no gate-edge junction current. x's diffusion (3.30 um²) and the element's other inner diffusions are bounded by gate edges, and the schematic gives each of them its gate edges as perimeter, so their junctions carry area current only. The figures of the high-pass corner and the init difference at 70 C rest on that.
+- Each transconductor input device sits in its own p-well tied to its gate, inside a deep n-well tied to its drain. The p-well to deep n-well junction is in the cell with the kit's parameters, but the vertical npn of source, p-well and deep n-well is not in the FET model, and its gain is not simulated.
+- ngspice drops the temperature coefficient of res_xhigh_po. The DAC's unit current follows a replica of the degeneration resistor, and a run with both at 0.90 of their resistance at ff_hot (the crossing runs) lost 2.4% of the trim range. The same model gives that resistor almost no thermal noise in .noise; referred to the electrode the missing noise of the degeneration is about 0.03 µVrms over 1 to 200 Hz, estimated by hand.
 - The calibration logic runs as RTL inside ngspice. Its own supply current is not in the power figure; after done it gates its clock, so only leakage remains.
-- Mismatch has not been simulated in the channel: the offset bench over 20 seeds is not built yet. The preamplifier's offset over 20 seeds at tt was 0.48 mV (σ) in a separate deck with ideal bias.
-- ngspice devices are silent in transient, so the channel benches contain no noise. The noise figure comes from .noise of the preamplifier.
+- The channel benches run without mismatch. Mismatch enters through the offset bench, which runs the blocks one part at a time, each with its own draw of the bias tree.
+- ngspice devices are silent in transient, so the channel benches contain no noise. The noise figure comes from .noise of the preamplifier with the transconductor and the DAC behind it. The converter adds quantisation noise, which the counting shapes to first order, and that is not part of the figure.
+- The preamplifier's rows in the channel configuration are simulated on its schematic. The drawn core has its own configuration, whose gain, high-pass corner and noise come from the extracted cell (see Layout).

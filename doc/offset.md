@@ -23,65 +23,55 @@ The same decks give the DAC's code steps and the init difference:
 | dac_step_worst_mv, dac_step_min_mv | Widest and narrowest of the 63 code-to-code steps of the DAC's differential current, over Gm. A step is positive when the higher code sinks more from path a, so a non-monotonic step is negative. |
 | init_diff_mv | Preamplifier output with init and short open (in use) less that with both closed (calibration), two .op runs with gmin = 1e-15 and reltol = 1e-5. x has the junction of the drawn enclosed gate. |
 
+With init open, x and mid hang on femtoamps, and at a few samples (ss_cold sample 1 among the 60 of CI) no gmin or source stepping finds the operating point at the configuration's 1e-15 S. The bench then runs that deck again with gmin at 1e-14 S, about 0.5% of the element's conductance, and says so in the command's log; an operating point that still fails its stepping voids the run. Both states start from a nodeset near vref.
+
 A failed simulation makes the command exit non-zero: each analysis must leave its own plot, each log is searched for simulator errors, a path must give at least three whole periods in each segment with its periods within 3% of each other, and the bias ports (b_gm and b_dac between 0.2 and 0.8 V, b_ota the same in both preamplifier states) and Gm (0.3 to 1.5 uS) must sit in their ranges.
 
 ## Results
 
-Runs of `signoff sim signoff/lade.toml offset --corner CORNER --samples 20 -j 2`, one corner at a time, on the schematics on 2026-12-21 (seeds 1 to 20). The trim range is about ±27 mV at every corner (trim_up and trim_down, 25.8 mV at the least, in the CI run of 2026-12-21).
+The samples of the CI run of 2026-12-21 at commit b81bea7 (`bash .ci/run`, seeds 1 to 20 at each corner, schematics). The trim range is at least 26.8 mV each way at every corner in the same run (trim_up and trim_down). The worst value is the one farthest from zero, and for the code steps the widest and the narrowest. ss_cold sample 1 needed the second run of the preamplifier deck at 1e-14 S.
 
 ### tt
-
 | Figure | Mean | Sigma | Worst | Unit |
 |---|---|---|---|---|
-| untrimmed_mv | -0.59 | 9.26 | -16.41 | mV |
-| ota_mv | 0.00 | 0.40 | -0.62 | mV |
-| gm_mv | 0.40 | 2.65 | -5.44 | mV |
-| paths_mv | -0.57 | 7.78 | -14.94 | mV |
-| dac32_mv | -0.42 | 0.06 | -0.56 | mV |
+| untrimmed_mv | -1.35 | 7.44 | 13.52 | mV |
+| ota_mv | -0.01 | 0.40 | -0.63 | mV |
+| gm_mv | -0.46 | 1.42 | 2.65 | mV |
+| paths_mv | -0.45 | 7.11 | -13.70 | mV |
+| dac32_mv | -0.43 | 0.06 | -0.54 | mV |
+| init_diff_mv | -0.01 | 0.10 | -0.16 | mV |
+| dac_step_worst_mv | 0.94 | 0.06 | 1.08 | mV |
+| dac_step_min_mv | 0.78 | 0.08 | 0.56 | mV |
 
 ### ss_cold
-
 | Figure | Mean | Sigma | Worst | Unit |
 |---|---|---|---|---|
-| untrimmed_mv | -0.75 | 10.91 | -18.23 | mV |
+| untrimmed_mv | -1.87 | 8.87 | 15.89 | mV |
 | ota_mv | 0.01 | 0.41 | -0.64 | mV |
-| gm_mv | 0.50 | 3.18 | -6.71 | mV |
-| paths_mv | -0.86 | 9.12 | -16.52 | mV |
-| dac32_mv | -0.40 | 0.06 | -0.54 | mV |
+| gm_mv | -0.56 | 1.76 | 3.30 | mV |
+| paths_mv | -0.91 | 8.49 | -15.55 | mV |
+| dac32_mv | -0.42 | 0.06 | -0.53 | mV |
+| init_diff_mv | -0.01 | 0.11 | -0.19 | mV |
+| dac_step_worst_mv | 0.91 | 0.06 | 1.06 | mV |
+| dac_step_min_mv | 0.75 | 0.08 | 0.51 | mV |
 
 ### ff_hot
-
 | Figure | Mean | Sigma | Worst | Unit |
 |---|---|---|---|---|
-| untrimmed_mv | -0.47 | 7.98 | -14.87 | mV |
-| ota_mv | -0.01 | 0.39 | -0.61 | mV |
-| gm_mv | 0.29 | 2.08 | -4.10 | mV |
-| paths_mv | -0.31 | 6.82 | -13.66 | mV |
-| dac32_mv | -0.44 | 0.06 | -0.56 | mV |
+| untrimmed_mv | -1.18 | 6.37 | -11.47 | mV |
+| ota_mv | -0.12 | 0.39 | -0.71 | mV |
+| gm_mv | -0.37 | 1.08 | 1.96 | mV |
+| paths_mv | -0.26 | 6.17 | -12.41 | mV |
+| dac32_mv | -0.44 | 0.05 | -0.53 | mV |
+| init_diff_mv | -0.58 | 2.09 | -3.76 | mV |
+| dac_step_worst_mv | 0.94 | 0.05 | 1.07 | mV |
+| dac_step_min_mv | 0.81 | 0.07 | 0.60 | mV |
 
-Every one of the 60 samples lies inside the trim range, the worst at -18.2 mV (ss_cold). The spread is about twice the plan's 4.9 mV, though, and three sigma (27.8 mV at tt, 32.7 mV at ss_cold, 23.9 mV at ff_hot) reaches past ±27 mV at tt and ss_cold. The converter paths are most of it. Their rate difference at equal sinks has a sigma of 7.9 to 8.4 kHz, about 0.9% of the rate against the 0.4% planned, which matches the comparator and threshold mismatch estimated in the converter's failure notes. The transconductor (2.1 to 3.2 mV) and the OTA (0.4 mV) are inside their budgets. The failure note "Offset before trim: twice the planned spread, set by the converter paths" has the details.
-
-The DAC met its rows at every corner:
-
-| Corner | dac_step_worst_mv (at most 1.2) | dac_step_min_mv (at least 0) | Mean of the widest step |
-|---|---|---|---|
-| tt | 1.116 | 0.650 | 0.935 |
-| ss_cold | 1.083 | 0.599 | 0.893 |
-| ff_hot | 1.117 | 0.694 | 0.954 |
-
-The middle step (31 to 32), where every unit changes side, is off its mean step by 10 to 12% (sigma), about 0.1 mV. It is the widest step in 3 of the 20 samples at each corner.
-
-init_diff_mv met its row at tt and missed it at ss_cold and ff_hot:
-
-| Corner | Sigma | Worst | Outside ±0.2 mV |
-|---|---|---|---|
-| tt | 0.10 | -0.166 | 0 of 20 |
-| ss_cold | 0.14 | -0.226 | 3 of 20 |
-| ff_hot | 0.28 | -0.460 | 12 of 20 |
-
-The difference is a fixed share k of the OTA's offset (0.25 at tt, 0.32 at ss_cold, 0.73 at ff_hot, correlation 0.98 or better), so in use the output sits at about (1 + k) times the offset that the calibration trims. The failure note "Preamplifier: the output in use moves by a share of the OTA offset" gives the cause.
+The converter paths carry most of the spread: about 0.9% of rate (sigma) between the two paths, which is 6 to 8.5 mV at the transconductor input. Three sigma of untrimmed_mv is 22 mV at tt, 27 mV at ss_cold and 19 mV at ff_hot, so at ss_cold it reaches the trim range. init_diff is met at tt and ss_cold and missed at ff_hot, where it is about five times the OTA's offset (failure note on the preamplifier's init difference).
 
 ## Run time
+
+Single-bench runs on the circuits before the element's resize (2026-12-21):
 
 | Corner | CPU per run, mean | CPU per run, largest | Wall time for 20 samples on two cores |
 |---|---|---|---|
@@ -89,4 +79,4 @@ The difference is a fixed share k of the OTA's offset (0.25 at tt, 0.32 at ss_co
 | ss_cold | 35 s | 55 s | 6.1 min |
 | ff_hot | 42 s | 55 s | 7.1 min |
 
-Of a run at tt, the two operating points of the preamplifier take about 5 s, the sweep and the 64 operating points of the DAC about 18 s, and the 14 us transient of the two paths about 23 s (single runs of the decks).
+In the CI run named above, with every core busy, a run took 69 s of wall time on average and 94 s at most, one core each. Of a run at tt, the two operating points of the preamplifier take about 5 s, the sweep and the 64 operating points of the DAC about 18 s, and the 14 us transient of the two paths about 23 s (single runs of the decks).
