@@ -338,7 +338,7 @@ ff_hot.
        b_ifa and b_ifb come from four common-centroid units each, and the
        thresholds from res_xhigh_po_0p69 dividers.
      - ``offset`` (paths_mv, 20 samples at every corner): the rate
-       difference is about 0.9% (σ) of the rate, 6.8 to 9.1 mV at the
+       difference is about 0.9% (σ) of the rate, 6.2 to 8.5 mV at the
        transconductor input, against the 0.4% planned (failure note
        "Offset before trim: twice the planned spread").
    * - S5

@@ -16,3 +16,5 @@ The converter paths fire 7.9 to 8.4 kHz apart (sigma) at equal sinks, about 0.9%
 ## Fix
 
 The comparators need about 0.5 mV (sigma) each at the same delay, as the plan states, and the threshold dividers a little better than their present 0.9 mV. The converter's note lists what was tried and why larger loads cost delay. No circuit was changed for this note. The residual after calibration, which the model will give, does not depend on the spread as long as the trim range covers it.
+
+In the CI run of 2026-12-21 at commit b81bea7, after the DTMOS transconductor, the lower degeneration and the resized element, the offset before trim was 7.44, 8.87 and 6.37 mV (sigma) at tt, ss_cold and ff_hot, with the paths at 7.11, 8.49 and 6.17 mV and the transconductor down to 1.1 to 1.8 mV. Three sigma is 22, 27 and 19 mV against a trim range of at least 26.8 mV.
