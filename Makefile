@@ -6,7 +6,7 @@ OUT := build/signoff
 
 include mk/logic.mk
 
-.PHONY: all build channel layout layout-plot test test-signoff test-rtl test-offset pending plots clean crossings overload
+.PHONY: all build channel layout layout-plot test test-signoff test-rtl test-offset test-sweeps pending plots clean crossings overload
 
 all: build
 
@@ -32,13 +32,14 @@ layout-plot: layout
 
 # Runs outside CI, recorded in doc/crossings.md and doc/overload.md. The
 # scripts' own tests run first.
-crossings:
-	python3 -m unittest discover -s sweeps -p "test_*.py"
+crossings: test-sweeps
 	bash sweeps/crossings.sh
 
-overload:
-	python3 -m unittest discover -s sweeps -p "test_*.py"
+overload: test-sweeps
 	bash sweeps/overload.sh
+
+test-sweeps:
+	python3 -m unittest discover -s sweeps -p "test_*.py"
 
 pending:
 	@echo "== signoff/pending"

@@ -7,14 +7,18 @@ bench="$root/benches/offset"
 : "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
 cd "$SIGNOFF_DIR"
 
+run_deck() {
+  rm -f "$1.log"
+  if ! ngspice -b -o "$1.log" "$1.sp" > /dev/null 2>&1; then
+    echo "offset: ngspice failed on $1.sp, see $SIGNOFF_DIR/$1.log" >&2
+    exit 1
+  fi
+}
+
 # one deck a part, each with its own bias tree, all on the sample's models and seed
 for part in ota gm_dac paths; do
   sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" "$bench/$part.sp" > "$part.sp"
-  rm -f "$part.log"
-  if ! ngspice -b -o "$part.log" "$part.sp" > /dev/null 2>&1; then
-    echo "offset: ngspice failed on $part.sp, see $SIGNOFF_DIR/$part.log" >&2
-    exit 1
-  fi
+  run_deck "$part"
 done
 
 # With init open, x and mid hang on femtoamps, and at some samples no stepping
@@ -23,11 +27,7 @@ done
 if grep -q "source stepping failed" ota.log; then
   echo "offset: ota.sp found no operating point at the configured gmin; run again with gmin = 1e-14 S"
   sed -i 's|^\.nodeset |.options gmin=1e-14\n.nodeset |' ota.sp
-  rm -f ota.log
-  if ! ngspice -b -o ota.log ota.sp > /dev/null 2>&1; then
-    echo "offset: ngspice failed on ota.sp, see $SIGNOFF_DIR/ota.log" >&2
-    exit 1
-  fi
+  run_deck ota
 fi
 
 python3 "$bench/measure.py" "$SIGNOFF_DIR"
