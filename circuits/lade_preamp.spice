@@ -172,7 +172,7 @@ xn_pts9 ptp iptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.5
 xp_pt ptp ptp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 nA diode, small so that ptp settles in microseconds
 
 * level shift for the x-side gate, referred to vref
-xp_xsr xs1 xs1 vref vref sky130_fd_pr__pfet_01v8 w=55 l=1 ad=9.57 as=9.57 pd=67.74 ps=67.74 $ element replica at 2 nA, W/L against the element sets f_c near 0.45 Hz
+xp_xsr xs1 xs1 vref vref sky130_fd_pr__pfet_01v8 w=77 l=1 ad=9.24 as=11.55 pd=62.72 ps=79.8 $ element replica at 2 nA, W/L against the element's two fingers sets f_c near 0.3 Hz at ff_hot
 xn_xsr xs1 iptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 nA unit
 xn_xsr2 xs1 iptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 nA unit
 xp_xss1 xs2 ptp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 nA source, twice the diode
@@ -189,7 +189,7 @@ xp_xsd3 gx gx xs6 xs6 sky130_fd_pr__pfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58
 xn_xsd3 gx iptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 nA unit
 
 * level shift for the out-side gate, referred to out
-xp_osr os1 os1 out out sky130_fd_pr__pfet_01v8 w=55 l=1 ad=9.57 as=9.57 pd=67.74 ps=67.74 $ element replica at 2 nA, W/L against the element sets f_c near 0.45 Hz
+xp_osr os1 os1 out out sky130_fd_pr__pfet_01v8 w=38.5 l=1 ad=6.93 as=6.93 pd=52.2 ps=52.2 $ same ratio to its element as on the x side
 xn_osr os1 iptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 nA unit
 xn_osr2 os1 iptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 nA unit
 xp_oss1 os2 ptp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 nA source, twice the diode
@@ -206,13 +206,17 @@ xp_osd3 go go os6 os6 sky130_fd_pr__pfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58
 xn_osd3 go iptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 nA unit
 
 * pseudo-resistor, drains joined at mid
-* Each device is a 1 um gate ring around its inner diffusion (x, or mid on the out side),
-* with its dummy in the middle, so the inner diffusion touches gate edges only. W is what
-* Magic extracts for the drawn ring, and the areas count the dummy's island too.
-* The models take a perimeter beyond W as trench sidewall, so each inner terminal gets
-* its own W as perimeter and the dummy's gate edges go on the dummy.
-xp_prx mid gxe x vref sky130_fd_pr__pfet_01v8 w=19.23 l=1 ad=8.52 as=3.3 pd=48.06 ps=19.23 $ ring around x and the dummy
-xp_pro mid goe out out sky130_fd_pr__pfet_01v8 w=20.35 l=1 ad=3.56 as=8.92 pd=20.35 ps=50.3 $ same ring around mid
+* Each device is two fingers in one diffusion with its charge dummy between them:
+* outer strip, finger, inner strip, dummy, uncontacted strip, finger, outer strip.
+* The kit forbids bent gates (poly.11), so the inner diffusion cannot be enclosed; the
+* contacted inner strip (0.30 um) touches trench only at its two ends, and the
+* uncontacted strip (0.25 um) joins it through the dummy, which is on in use.
+* Areas and perimeters are as drawn; the models take a perimeter beyond W as trench
+* sidewall, so each inner terminal carries its gate edge plus the strip's two ends.
+xp_prx1 mid gxe x vref sky130_fd_pr__pfet_01v8 w=19.23 l=1 ad=5.769 as=5.769 pd=39.06 ps=19.83 $ first finger, full width so init alone starts the loop at ss_cold
+xp_prx2 mid gxe xd vref sky130_fd_pr__pfet_01v8 w=19.23 l=1 ad=5.769 as=4.8075 pd=39.06 ps=19.73 $ second finger, reaches x through the dummy
+xp_pro1 mid goe out out sky130_fd_pr__pfet_01v8 w=10.175 l=1 ad=3.0525 as=3.0525 pd=10.775 ps=20.95 $ first finger, same form on the out side
+xp_pro2 midd goe out out sky130_fd_pr__pfet_01v8 w=10.175 l=1 ad=2.544 as=3.0525 pd=10.675 ps=20.95 $ second finger, reaches mid through its dummy
 
 * gate reservoirs
 * Each holds its gate line within a few tens of mV when the element gate is connected
@@ -245,14 +249,13 @@ xp_to go runb goe vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 xn_io goe runb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum switch
 
 * charge dummies on x and mid
-* Each is about half of the device it serves, with source and drain on that device's inner
-* diffusion, so it adds no junction (zero areas). Its gate swings from the shift level
-* to vss as the element gate swings the other way, and it takes back the half of the
-* channel charge that lands on its node. Each is a square gate ring of side d around a
-* contacted island of that diffusion, with its poly contact on a hole under its own gate,
-* and extracts as W = 2d + 0.6 and L = (d - 0.3)/2. Its perimeters are its gate edges.
-xp_dum x gxd x vref sky130_fd_pr__pfet_01v8 w=7.12 l=1.48 ad=0 as=0 pd=7.12 ps=7.12 $ near half of p_prx, set by the release step at three corners
-xp_dumo mid god mid out sky130_fd_pr__pfet_01v8 w=7.68 l=1.62 ad=0 as=0 pd=7.68 ps=7.68 $ near half of p_pro, set the same way
+* Each lies between its device's inner strip and the uncontacted strip, with its gate
+* swinging from the shift level to vss as the element gate swings the other way, so
+* it takes back the channel charge that lands on x (or mid). Its two terminals are two
+* nodes, so it adds no junction of its own (zero areas, gate edges as perimeter).
+* L is set by the release step at three corners (init_release).
+xp_dum xd gxd x vref sky130_fd_pr__pfet_01v8 w=19.23 l=1.07 ad=0 as=0 pd=19.23 ps=19.23 $ finger height, L from the release step
+xp_dumo midd god mid out sky130_fd_pr__pfet_01v8 w=10.175 l=0.76 ad=0 as=0 pd=10.175 ps=10.175 $ finger height, L from the release step
 xn_dx gx init gxd vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum switch
 xp_dx gx initb gxd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum switch
 xn_ex gxd initb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum switch

@@ -433,10 +433,11 @@ calibration RTL, CPU time or the level shifts' drive.
      - Ring gates turn poly by 90° on diffusion, which the kit's rule
        poly.11 forbids; the kit's KLayout deck does not check it.
      - high
-     - Not fixed. The enclosed x diffusion needs a form the kit allows,
-       which is a change to the plan.
-     - ``signoff/lade_preamp.toml`` drc (Magic: poly.11, poly.7, poly.8,
-       listed).
+     - Fixed by a change to the plan: each element device is two straight
+       fingers with its dummy between them, so x touches trench only at
+       the ends of its strips (1.1 µm in all, carried in the schematic).
+     - ``signoff/lade_preamp.toml`` drc (Magic and KLayout, no marker) and
+       lvs; the change's own review below (U rows).
    * - T8
      - With the transconductor's larger input capacitance the
        preamplifier's loop time constant is about 7.6 µs at tt, so 30 µs
@@ -479,8 +480,9 @@ calibration RTL, CPU time or the level shifts' drive.
        and drain are both on it, so the extracted charge dummies double x's
        junction and put mid's into the out well.
      - medium
-     - The locked rows still simulate the preamplifier's schematic; the
-       core's own configuration runs on the extracted cell.
-     - ``signoff/lade_preamp.toml`` (rows core_gain, core_highpass,
-       core_noise); listed as preamp_layout_key.
+     - Fixed: each dummy now lies between two nodes (x and the strip it
+       joins to x), and the preamplifier takes its layout key in the
+       channel configuration.
+     - Every preamplifier row of ``signoff/lade.toml`` on the extracted
+       core (pr_forward among them).
 

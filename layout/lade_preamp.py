@@ -22,13 +22,9 @@ TRACK = 0.32       # met2 track
 TRACK_PITCH = 0.62
 TILE_GAP = 1.4     # covers nwell spacing between tiles
 
-# element rings: dummy window and contact hole, gaps to the ring, ring length, outer diffusion
-ELEMENT_WINDOW = 0.30
-ELEMENT_HOLE = 0.64
-ELEMENT_GAP = 0.21
-ELEMENT_CONTACT_GAP = 0.29
+# element: gate length, and the uncontacted strip between the dummy and the second finger
 ELEMENT_L = 1.0
-ELEMENT_OUTER = 0.36
+FLOAT_SD = 0.25
 
 # MIM units
 UNIT = 22.36
@@ -110,7 +106,7 @@ def body_tap(tile, kind, net, x, y1, y2):
     """Well or substrate tap strip with its own pin, at x (left edge)."""
     height = max(y2 - y1, 0.6)
     tap_strip(tile, kind, x, y1, x + 0.3, y1 + height)
-    mcon_pin(tile, net, x + 0.15, y1 + height / 2)
+    mcon_pin(tile, net, x + 0.15, snap(y1 + height / 2))
 
 
 def mos(layout, name, kind, w, l, nf, d, g, s, b, lvt=False):
@@ -171,68 +167,57 @@ def mos(layout, name, kind, w, l, nf, d, g, s, b, lvt=False):
     return tile
 
 
-def element(layout, name, side, inner, outer, gate, dummy_gate, well):
-    """Pseudo-resistor device: a gate ring around the inner diffusion.
+def element(layout, name, width, dummy_l, inner, outer, gate, dummy_gate, well):
+    """Pseudo-resistor device in two fingers with its charge dummy between them.
 
-    The dummy's gate is a square ring in the middle of the inner diffusion,
-    around a contacted island of that diffusion, so the dummy has the inner
-    diffusion on both of its edges. Its poly contact sits on a hole in the
-    diffusion under its own gate. The inner diffusion and the island are
-    bounded by gate edges only.
+    Left to right: outer strip, finger, inner strip, dummy, uncontacted strip,
+    finger, outer strip. The inner strip touches trench only at its two ends.
+    The uncontacted strip joins the inner one through the dummy, which is on
+    in use, so the dummy's source and drain are two nodes and neither strip
+    has a contact beside the dummy's gate. Every gate is a rectangle: the kit
+    forbids bent gates (poly.11), so no gate encloses a diffusion.
     """
     tile = Tile(layout, name)
-    half = side / 2
-    ix1, ix2 = -half - ELEMENT_CONTACT_GAP, half + ELEMENT_GAP
-    iy1, iy2 = -half - ELEMENT_GAP, half + ELEMENT_GAP
-    ox1, ox2, oy1, oy2 = ix1 - ELEMENT_L, ix2 + ELEMENT_L, iy1 - ELEMENT_L, iy2 + ELEMENT_L
-    dx1, dx2 = ox1 - ELEMENT_OUTER, ox2 + ELEMENT_OUTER
-    dy1, dy2 = oy1 - ELEMENT_OUTER, oy2 + ELEMENT_OUTER
-    hole = ELEMENT_HOLE / 2
+    xs = [0.0]
+    for step in (SD, ELEMENT_L, SD, dummy_l, FLOAT_SD, ELEMENT_L, SD):
+        xs.append(snap(xs[-1] + step))
+    length = xs[-1]
+    top = width
 
-    window = ELEMENT_WINDOW / 2
-    contact = (window + half) / 2
-    assert half - window >= 2 * hole + 0.3, "dummy ring too narrow for its contact"
+    tile.rect("diff", 0, 0, length, top)
+    tile.rect("psdm", -0.125, -0.125, length + 0.125, top + 0.125)
 
-    diffusion = db.Region(box(dx1, dy1, dx2, dy2))
-    diffusion -= db.Region(box(contact - hole, -hole, contact + hole, hole))
-    diffusion -= db.Region(box(ox2, -0.325, dx2, 0.325))
-    tile.region("diff", diffusion)
-    tile.rect("psdm", dx1 - 0.125, dy1 - 0.125, dx2 + 0.125, dy2 + 0.125)
+    # finger gates, joined by a bar below the dummy's end cap
+    for left in (xs[1], xs[5]):
+        tile.rect("poly", left, -0.98, left + ELEMENT_L, top + 0.13)
+    tile.rect("poly", -0.75, -0.98, xs[6], -0.65)
+    tile.rect("licon", -0.6, -0.9, -0.43, -0.73)
+    tile.rect("npc", -0.7, -1.0, -0.33, -0.63)
+    tile.rect("li", -0.68, -0.98, -0.35, -0.65)
+    mcon_pin(tile, gate, -0.515, -0.815)
 
-    # dummy gate and its contact over the hole, island joined to the inner contacts in li
-    dummy = db.Region(box(-half, -half, half, half)) - db.Region(box(-window, -window, window, window))
-    tile.region("poly", dummy)
-    tile.rect("licon", contact - 0.085, -0.085, contact + 0.085, 0.085)
-    tile.rect("npc", contact - 0.185, -0.185, contact + 0.185, 0.185)
-    tile.rect("li", contact - 0.165, -0.165, contact + 0.165, 0.165)
-    mcon_pin(tile, dummy_gate, contact, 0)
-    tile.rect("licon", -0.085, -0.085, 0.085, 0.085)
-    tile.rect("li", ix1 - 0.02, -0.165, 0.165, 0.165)
+    # dummy gate, contacted above the second finger, its pin halfway between
+    # the inner pin and the right outer pin so that their vias keep apart
+    pin = snap((xs[2] + xs[6] + SD) / 2)
+    tile.rect("poly", xs[3], -0.13, xs[4], top + 0.8)
+    tile.rect("poly", xs[3], top + 0.34, pin + 0.25, top + 0.8)
+    tile.rect("licon", pin - 0.085, top + 0.485, pin + 0.085, top + 0.655)
+    tile.rect("npc", pin - 0.185, top + 0.385, pin + 0.185, top + 0.755)
+    tile.rect("li", pin - 0.165, top + 0.405, pin + 0.165, top + 0.735)
+    mcon_pin(tile, dummy_gate, pin, top + 0.57)
 
-    # gate ring, leaving the outer diffusion through a notch
-    ring = db.Region(box(ox1, oy1, ox2, oy2)) - db.Region(box(ix1, iy1, ix2, iy2))
-    tile.region("poly", ring)
-    tile.rect("poly", ox2 - 0.1, -0.25, dx2 + 0.49, 0.25)
-    tile.rect("licon", dx2 + 0.24, -0.085, dx2 + 0.41, 0.085)
-    tile.rect("npc", dx2 + 0.14, -0.185, dx2 + 0.51, 0.185)
-    tile.rect("li", dx2 + 0.16, -0.165, dx2 + 0.49, 0.165)
-    mcon_pin(tile, gate, dx2 + 0.325, 0)
+    # contacted strips: outer, inner, outer
+    for left, net in ((xs[0], outer), (xs[2], inner), (xs[6], outer)):
+        column = left + (SD - CONTACT) / 2
+        tile.contacts("licon", column, 0.06, column + CONTACT, top - 0.06, CONTACT, 0.17)
+        tile.rect("li", column - 0.08, -0.05, column + CONTACT, top + 0.565)
+        mcon_pin(tile, net, column + 0.085, top + 0.4)
 
-    # inner diffusion contacts in the wider gap
-    column = ix1 + 0.06
-    tile.contacts("licon", column, -half, column + CONTACT, half, CONTACT, 0.17)
-    tile.rect("li", column - 0.08, -half - 0.08, column + CONTACT, half + 0.08)
-    mcon_pin(tile, inner, column + 0.085, half - 0.085)
-
-    # outer diffusion contacts along the top
-    row = oy2 + 0.095
-    tile.contacts("licon", ox1, row, ox2, row + CONTACT, CONTACT, 0.17)
-    tile.rect("li", ox1 - 0.08, row, ox2 + 0.08, row + CONTACT + 0.08)
-    mcon_pin(tile, outer, ox2 - 0.5, row + 0.085)
-
-    body_tap(tile, "p", well, dx1 - 0.9, -1.0, 1.0)
-    tile.rect("nwell", dx1 - 1.1, dy1 - 0.18, dx2 + 0.18, dy2 + 0.18)
-    tile.finish(dy2 + 0.5)
+    body_tap(tile, "p", well, -2.25, -2.1, top + 1.35)
+    tap_strip(tile, "p", -1.95, -2.1, length, -1.8)
+    tap_strip(tile, "p", -1.95, top + 1.05, length, top + 1.35)
+    tile.rect("nwell", -2.45, -2.3, length + 0.2, top + 1.55)
+    tile.finish(top + 1.75)
     return tile
 
 
@@ -452,8 +437,9 @@ def element_row(layout, floor, dummy_x, dummy_out):
     add("n_pts", "n", 10, 8, 10, "ptp", "iptat", "vss", "vss")
     add("p_pt", "p", 2, 2, 1, "ptp", "ptp", "vdd", "vdd")
 
-    for side, reference, first, last in (("x", "vref", "xs", "gx"), ("o", "out", "os", "go")):
-        add(f"p_{side}sr", "p", 55, 1, 5, f"{first}1", f"{first}1", reference, reference)
+    for side, reference, first, last, replica, fingers in (("x", "vref", "xs", "gx", 77, 7),
+                                                          ("o", "out", "os", "go", 38.5, 5)):
+        add(f"p_{side}sr", "p", replica, 1, fingers, f"{first}1", f"{first}1", reference, reference)
         add(f"n_{side}sr", "n", 2, 8, 2, f"{first}1", "iptat", "vss", "vss")
         for stage in range(3):
             low = f"{first}{2 * stage + 1}"
@@ -464,8 +450,8 @@ def element_row(layout, floor, dummy_x, dummy_out):
             add(f"p_{side}sd{stage}", "p", 50, 1, 5, high, high, well, well)
             add(f"n_{side}sd{stage}", "n", 1, 8, 1, high, "iptat", "vss", "vss")
 
-    floor.add("top", element(layout, "element_x", dummy_x, "x", "mid", "gxe", "gxd", "vref"))
-    floor.add("top", element(layout, "element_out", dummy_out, "mid", "out", "goe", "god", "out"))
+    floor.add("top", element(layout, "element_x", 19.23, dummy_x, "x", "mid", "gxe", "gxd", "vref"))
+    floor.add("top", element(layout, "element_out", 10.175, dummy_out, "mid", "out", "goe", "god", "out"))
 
     # init and short logic
     add("p_ii", "p", 1, 0.15, 1, "initb", "init", "vdd", "vdd")
@@ -500,7 +486,7 @@ def element_row(layout, floor, dummy_x, dummy_out):
     add("p_hold", "p", 1, 0.15, 1, "plate", "shortb", "vref", "vdd")
 
 
-def build(path, dummy_x=3.26, dummy_out=3.54):
+def build(path, dummy_x=1.07, dummy_out=0.76):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("lade_preamp")

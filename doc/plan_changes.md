@@ -30,9 +30,15 @@ The benches run the same RTL with shorter parameters, each build named by the be
 
 The plan's lvt pair drops 0.30 V from gate to source at ss_cold, which left the tail 0.12 V at the bottom of the input range, and Gm missed 1% there by a wide margin in three designs. Each pair device (nfet_01v8_lvt, 1000/1 in 20 fingers) now sits in its own p-well tied to its gate, which lowers that drop to 0.23 V at ss_cold. Each tail (100/10) is cascoded by a 1000/1 on the tail's own gate, and the output cascodes are native devices (nfet_03v3_nvt) with their gates on that side's input, so the pair's drain follows its source. There is no cascode gate bias, and no replica of tail and pair. Each pair device's deep n-well is tied to its drain, so the p-well junction is bootstrapped and the input sees about 0.42 pF instead of 0.15 pF, which lowers the preamplifier's loop crossover from 25 to about 21 kHz. The source junction of each pair device is forward-biased by its gate-source drop (0.14 to 0.25 V) and draws up to 2.5 nA from its input at ff_hot. The degeneration is 345 um of res_xhigh_po (2.54 MOhm in ngspice at tt), so Gm is 0.75 uS at tt, which keeps the conversion gain near 95 Hz/uV with the converter's longer dead time. The DAC's replica resistor follows it.
 
-## Pseudo-resistor sized to what can be drawn
+## Pseudo-resistor drawn with straight gates
 
-An enclosed gate extracts with W equal to its ring's mean perimeter, so the element's two devices are 19.23/1 and 20.35/1 gate rings, the charge dummies are rings around islands of their own diffusion, and the replicas are 55/1. x's diffusion is 3.30 um2 as drawn. The kit's periphery rule poly.11 forbids 90-degree turns of poly on diffusion, so these rings do not pass Magic's rules, although they pass the kit's KLayout deck and LVS.
+The kit's periphery rule poly.11 forbids 90-degree turns of poly on diffusion, and Magic accepts only rectangular gates, so no gate can enclose a diffusion in this kit and x's diffusion cannot be drawn as the plan asks. A gate ring also cannot be cut into four straight gates around x: two gates that meet at a corner of x are one bent transistor to Magic, and pulling them apart leaves trench on x at every corner.
+
+Each device of the element is therefore two fingers in one diffusion with its charge dummy between them: outer strip, finger, inner strip, dummy, uncontacted strip, finger, outer strip. On the x side the inner strip is x, 0.30 um wide with its contacts, and it touches trench only at its two ends (0.6 um). The uncontacted strip (0.25 um, 0.5 um of trench at its ends) joins x through the dummy, which is on in use, and the second finger reaches x through it. x thus carries the shared diffusion of the element and the init path, plus a second strip that the dummy joins to it after release; 1.1 um of trench sidewall in all, which the schematic carries as perimeter beyond W, so the kit's models include its leakage (about 2 pS at 70 C). The out side has the same form around mid.
+
+Because the dummy's two terminals are different nodes, Magic's extraction gives each strip its drawn area once. (A dummy with both terminals on one node had that node's whole junction written twice.)
+
+While init is closed only the first finger joins x to mid, since the dummy is off, so the x-side fingers are each 19.23/1, as wide as the whole device before: with 9.6 um fingers the supply ramp at ss_cold left the output 0.12 V below vref. The out-side fingers are 10.175/1. The replicas are 77/1 and 38.5/1, which with the two fingers puts the high-pass corner at 0.31 Hz at ff_hot on the extracted core (at 110/1 and 55/1 it was 0.19 Hz). The dummies are 19.23/1.07 and 10.175/0.76, set by the release step at three corners.
 
 ## DAC steering switches
 

@@ -38,3 +38,7 @@ The configuration of the core alone, signoff/lade_preamp.toml, gives core_gain o
 - Cancel the charge with a device whose source and drain are not both on x or mid, for example a MOS capacitor with its gate on x. That changes the circuit, and the release step would have to be set again.
 
 Until one of these is done, the channel configuration keeps simulating the schematic of lade_preamp.
+
+## Fix
+
+The dummies now lie between two different nodes, the contacted inner strip and an uncontacted strip that the dummy joins to it in use (x and xd, mid and midd). Magic then gives each strip its drawn area once: in the extraction of 2026-12-21 x carries 5.77 um² and 39.06 um of perimeter over its two terminals, as drawn. With the preamplifier's layout key in signoff/lade.toml, pr_forward reads 21.9, 22.0 and 6.8 mV at tt, ss_cold and ff_hot (limit 35), and every other preamplifier row holds at the three corners on the extracted core.

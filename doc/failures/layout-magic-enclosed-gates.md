@@ -36,3 +36,9 @@ Magic's drc(full) style was run on the GDS (`drc check` on the top cell), as was
 | poly.8, poly overhang of a transistor under 0.13 um | 18 | both rings, at the same notch |
 
 Magic accepts only rectangular gates (rect_only on every transistor type). An enclosed gate is not rectangular by construction, and neither is a dummy gate inside an enclosed diffusion, which must itself enclose something to reach its contact. Drawing the ring as four rectangular gates with field under the corners would clear the ring, with x touching field at four points and W falling to the inner perimeter (14.9 um instead of 19.23 um). The dummies would stay. No waiver exists for a configuration of kind analog, so drc fails for lade_preamp.toml until the element or the dummies change.
+
+## Fix
+
+Neither ring can be drawn in this kit, and cutting a ring into four straight gates does not help either. In a trial cell with four straight gates meeting at the corners of a square inner diffusion, Magic flagged poly.11 at every corner point, because gates that touch at a corner are one bent transistor to it. Pulling them apart needs poly 0.075 um away from the diffusion (poly.4), which leaves trench on the inner diffusion at every corner. A dummy inside the inner diffusion needs trench around its own poly ends as well.
+
+Each device of the element is now two straight fingers in one diffusion with the dummy between them (outer strip, finger, inner strip, dummy, uncontacted strip, finger, outer strip). The inner strip touches trench only at its two ends. The uncontacted strip joins it through the dummy, which is on in use. Magic's full rules and the kit's KLayout deck then leave no marker on the core (`signoff run signoff/lade_preamp.toml`, 2026-12-21), and LVS matches.

@@ -9,3 +9,7 @@ While init is closed, the two PMOS of the element, gates at vss, are the only pa
 ## Fix
 
 The element was resized to the rings that the layout draws, which makes the out-side device five times wider (20.35/1 against 4/1). The same run then started at every CI corner and crossing with the output within 0.9 mV of vref while init was closed. The startup bench now prints that level, and the row startup_level holds it within 5 mV, so a stuck start fails CI. A PMOS-only init path still depends on that device's width at the slow, cold corner.
+
+## Again with the two-finger element
+
+When the element was redrawn as two fingers with the dummy between them, each x-side finger was first 9.6/1, half of the device. While init is closed the dummy is off, so only the first finger joins x to mid, and the start-up bench at ss_cold held the output 123 mV below vref (startup_level). Making the out-side fingers twice as wide did not help (121 mV); making the x-side fingers 19.23/1 each, as wide as the whole device before, did (-1.1 mV). The x-side replica grew with them to keep the element's current in use.
