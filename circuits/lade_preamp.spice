@@ -172,7 +172,7 @@ xn_pts9 ptp iptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.5
 xp_pt ptp ptp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 nA diode, small so that ptp settles in microseconds
 
 * level shift for the x-side gate, referred to vref
-xp_xsr xs1 xs1 vref vref sky130_fd_pr__pfet_01v8 w=77 l=1 ad=9.24 as=11.55 pd=62.72 ps=79.8 $ element replica at 2 nA, W/L against the element's two fingers sets f_c near 0.3 Hz at ff_hot
+xp_xsr xs1 xs1 vref vref sky130_fd_pr__pfet_01v8 w=110 l=1 ad=16.5 as=19.8 pd=113 ps=135.6 $ element replica at 2 nA, W/L against the element's two fingers sets f_c near 0.6 Hz
 xn_xsr xs1 iptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 nA unit
 xn_xsr2 xs1 iptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 nA unit
 xp_xss1 xs2 ptp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 nA source, twice the diode
@@ -189,7 +189,7 @@ xp_xsd3 gx gx xs6 xs6 sky130_fd_pr__pfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58
 xn_xsd3 gx iptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 nA unit
 
 * level shift for the out-side gate, referred to out
-xp_osr os1 os1 out out sky130_fd_pr__pfet_01v8 w=38.5 l=1 ad=6.93 as=6.93 pd=52.2 ps=52.2 $ same ratio to its element as on the x side
+xp_osr os1 os1 out out sky130_fd_pr__pfet_01v8 w=55 l=1 ad=9.9 as=9.9 pd=67.8 ps=67.8 $ same ratio to its element as on the x side
 xn_osr os1 iptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 nA unit
 xn_osr2 os1 iptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 nA unit
 xp_oss1 os2 ptp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 nA source, twice the diode
@@ -211,10 +211,15 @@ xn_osd3 go iptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58
 * The kit forbids bent gates (poly.11), so the inner diffusion cannot be enclosed; the
 * contacted inner strip (0.30 um) touches trench only at its two ends, and the
 * uncontacted strip (0.25 um) joins it through the dummy, which is on in use.
+* On the x side the outer strips (mid) sit in the vref well, and trench along their
+* length leaked tens of pS to vref at 70 C. Each faces an off gate on vdd instead,
+* with a vref strip beyond it, so mid too touches trench only at its ends.
 * Areas and perimeters are as drawn; the models take a perimeter beyond W as trench
 * sidewall, so each inner terminal carries its gate edge plus the strip's two ends.
-xp_prx1 mid gxe x vref sky130_fd_pr__pfet_01v8 w=19.23 l=1 ad=5.769 as=5.769 pd=39.06 ps=19.83 $ first finger, full width so init alone starts the loop at ss_cold
-xp_prx2 mid gxe xd vref sky130_fd_pr__pfet_01v8 w=19.23 l=1 ad=5.769 as=4.8075 pd=39.06 ps=19.73 $ second finger, reaches x through the dummy
+xp_prx1 mid gxe x vref sky130_fd_pr__pfet_01v8 w=19.23 l=1 ad=5.769 as=5.769 pd=19.83 ps=19.83 $ first finger, full width so init alone starts the loop at ss_cold
+xp_prx2 mid gxe xd vref sky130_fd_pr__pfet_01v8 w=19.23 l=1 ad=5.769 as=4.8075 pd=19.83 ps=19.73 $ second finger, reaches x through the dummy
+xp_gdx1 mid vdd vref vref sky130_fd_pr__pfet_01v8 w=19.23 l=0.5 ad=0 as=5.769 pd=19.23 ps=39.06 $ off gate along mid, with a vref strip beyond
+xp_gdx2 mid vdd vref vref sky130_fd_pr__pfet_01v8 w=19.23 l=0.5 ad=0 as=5.769 pd=19.23 ps=39.06 $ same on the other side
 xp_pro1 mid goe out out sky130_fd_pr__pfet_01v8 w=10.175 l=1 ad=3.0525 as=3.0525 pd=10.775 ps=20.95 $ first finger, same form on the out side
 xp_pro2 midd goe out out sky130_fd_pr__pfet_01v8 w=10.175 l=1 ad=2.544 as=3.0525 pd=10.675 ps=20.95 $ second finger, reaches mid through its dummy
 

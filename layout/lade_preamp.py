@@ -22,9 +22,10 @@ TRACK = 0.32       # met2 track
 TRACK_PITCH = 0.62
 TILE_GAP = 1.4     # covers nwell spacing between tiles
 
-# element: gate length, and the uncontacted strip between the dummy and the second finger
+# element: finger length, uncontacted strips, off gates beside the x-side outer strips
 ELEMENT_L = 1.0
 FLOAT_SD = 0.25
+GUARD_L = 0.5
 
 # MIM units
 UNIT = 22.36
@@ -167,7 +168,7 @@ def mos(layout, name, kind, w, l, nf, d, g, s, b, lvt=False):
     return tile
 
 
-def element(layout, name, width, dummy_l, inner, outer, gate, dummy_gate, well):
+def element(layout, name, width, dummy_l, inner, outer, gate, dummy_gate, well, guard=False):
     """Pseudo-resistor device in two fingers with its charge dummy between them.
 
     Left to right: outer strip, finger, inner strip, dummy, uncontacted strip,
@@ -176,21 +177,35 @@ def element(layout, name, width, dummy_l, inner, outer, gate, dummy_gate, well):
     in use, so the dummy's source and drain are two nodes and neither strip
     has a contact beside the dummy's gate. Every gate is a rectangle: the kit
     forbids bent gates (poly.11), so no gate encloses a diffusion.
+
+    With guard, each outer strip gets an off gate (on vdd) and a strip on the
+    well's net beyond it, so that its long edge faces a gate and not trench.
     """
     tile = Tile(layout, name)
-    xs = [0.0]
-    for step in (SD, ELEMENT_L, SD, dummy_l, FLOAT_SD, ELEMENT_L, SD):
-        xs.append(snap(xs[-1] + step))
-    length = xs[-1]
+    kinds = ["outer", "finger", "inner", "dummy", "float", "finger", "outer"]
+    if guard:
+        kinds = ["well", "guard"] + kinds + ["guard", "well"]
+    widths = {"outer": SD, "inner": SD, "well": SD, "finger": ELEMENT_L, "dummy": dummy_l,
+              "float": FLOAT_SD, "guard": GUARD_L}
+    segments = []
+    x = 0.0
+    for kind in kinds:
+        segments.append((kind, x, snap(x + widths[kind])))
+        x = snap(x + widths[kind])
+    length = x
     top = width
+
+    def edges(kind):
+        return [(left, right) for k, left, right in segments if k == kind]
 
     tile.rect("diff", 0, 0, length, top)
     tile.rect("psdm", -0.125, -0.125, length + 0.125, top + 0.125)
 
-    # finger gates, joined by a bar below the dummy's end cap
-    for left in (xs[1], xs[5]):
-        tile.rect("poly", left, -0.98, left + ELEMENT_L, top + 0.13)
-    tile.rect("poly", -0.75, -0.98, xs[6], -0.65)
+    # finger gates, joined by a bar below the other gates' end caps
+    fingers = edges("finger")
+    for left, right in fingers:
+        tile.rect("poly", left, -0.98, right, top + 0.13)
+    tile.rect("poly", -0.75, -0.98, fingers[-1][1], -0.65)
     tile.rect("licon", -0.6, -0.9, -0.43, -0.73)
     tile.rect("npc", -0.7, -1.0, -0.33, -0.63)
     tile.rect("li", -0.68, -0.98, -0.35, -0.65)
@@ -198,16 +213,27 @@ def element(layout, name, width, dummy_l, inner, outer, gate, dummy_gate, well):
 
     # dummy gate, contacted above the second finger, its pin halfway between
     # the inner pin and the right outer pin so that their vias keep apart
-    pin = snap((xs[2] + xs[6] + SD) / 2)
-    tile.rect("poly", xs[3], -0.13, xs[4], top + 0.8)
-    tile.rect("poly", xs[3], top + 0.34, pin + 0.25, top + 0.8)
-    tile.rect("licon", pin - 0.085, top + 0.485, pin + 0.085, top + 0.655)
-    tile.rect("npc", pin - 0.185, top + 0.385, pin + 0.185, top + 0.755)
-    tile.rect("li", pin - 0.165, top + 0.405, pin + 0.165, top + 0.735)
-    mcon_pin(tile, dummy_gate, pin, top + 0.57)
+    (dummy_left, dummy_right), = edges("dummy")
+    (inner_left, _), = edges("inner")
+    outer_right = edges("outer")[-1][0]
+    pin = snap((inner_left + outer_right + SD) / 2)
+    tile.rect("poly", dummy_left, -0.13, dummy_right, top + 0.8)
+    tile.rect("poly", dummy_left, top + 0.34, pin + 0.25, top + 0.8)
+    poly_contact(tile, dummy_gate, pin, top + 0.57)
 
-    # contacted strips: outer, inner, outer
-    for left, net in ((xs[0], outer), (xs[2], inner), (xs[6], outer)):
+    # guard gates, contacted beyond each end of the diffusion
+    if guard:
+        (left_guard, right_guard) = edges("guard")
+        for (left, right), pad, contact in ((left_guard, (-1.5, left_guard[1]), -1.25),
+                                            (right_guard, (right_guard[0], length + 1.0), length + 0.75)):
+            tile.rect("poly", left, -0.13, right, top + 0.8)
+            tile.rect("poly", pad[0], top + 0.34, pad[1], top + 0.8)
+            poly_contact(tile, "vdd", snap(contact), top + 0.57)
+
+    # contacted strips: outer, inner, outer, and the guards' well strips
+    strips = list(zip(edges("outer") + edges("inner"), (outer, outer, inner)))
+    strips += [(edge, well) for edge in edges("well")]
+    for (left, _), net in strips:
         column = left + (SD - CONTACT) / 2
         tile.contacts("licon", column, 0.06, column + CONTACT, top - 0.06, CONTACT, 0.17)
         tile.rect("li", column - 0.08, -0.05, column + CONTACT, top + 0.565)
@@ -219,6 +245,14 @@ def element(layout, name, width, dummy_l, inner, outer, gate, dummy_gate, well):
     tile.rect("nwell", -2.45, -2.3, length + 0.2, top + 1.55)
     tile.finish(top + 1.75)
     return tile
+
+
+def poly_contact(tile, net, x, y):
+    """licon on a poly pad with its npc, li and a pin."""
+    tile.rect("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    tile.rect("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    tile.rect("li", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+    mcon_pin(tile, net, x, y)
 
 
 def via_stack(tile, x, y, low, high):
@@ -437,8 +471,8 @@ def element_row(layout, floor, dummy_x, dummy_out):
     add("n_pts", "n", 10, 8, 10, "ptp", "iptat", "vss", "vss")
     add("p_pt", "p", 2, 2, 1, "ptp", "ptp", "vdd", "vdd")
 
-    for side, reference, first, last, replica, fingers in (("x", "vref", "xs", "gx", 77, 7),
-                                                          ("o", "out", "os", "go", 38.5, 5)):
+    for side, reference, first, last, replica, fingers in (("x", "vref", "xs", "gx", 110, 10),
+                                                          ("o", "out", "os", "go", 55, 5)):
         add(f"p_{side}sr", "p", replica, 1, fingers, f"{first}1", f"{first}1", reference, reference)
         add(f"n_{side}sr", "n", 2, 8, 2, f"{first}1", "iptat", "vss", "vss")
         for stage in range(3):
@@ -450,7 +484,7 @@ def element_row(layout, floor, dummy_x, dummy_out):
             add(f"p_{side}sd{stage}", "p", 50, 1, 5, high, high, well, well)
             add(f"n_{side}sd{stage}", "n", 1, 8, 1, high, "iptat", "vss", "vss")
 
-    floor.add("top", element(layout, "element_x", 19.23, dummy_x, "x", "mid", "gxe", "gxd", "vref"))
+    floor.add("top", element(layout, "element_x", 19.23, dummy_x, "x", "mid", "gxe", "gxd", "vref", guard=True))
     floor.add("top", element(layout, "element_out", 10.175, dummy_out, "mid", "out", "goe", "god", "out"))
 
     # init and short logic

@@ -1,6 +1,6 @@
 # LADE read-out channel datasheet
 
-LADE amplifies an AC-coupled electrode signal of up to ±4 mV by 100, converts it to a differential current and turns that current into two pulse streams whose rate difference is the sample. A start-up calibration trims the channel's offset with a 6-bit current DAC. All figures below come from simulation in ngspice with the sky130A models. The channel's rows are simulated on the schematics. The preamplifier core is also drawn, and its own configuration runs gain, high-pass corner and noise on the extracted cell. No figure comes from the model, which is not built yet.
+LADE amplifies an AC-coupled electrode signal of up to ±4 mV by 100, converts it to a differential current and turns that current into two pulse streams whose rate difference is the sample. A start-up calibration trims the channel's offset with a 6-bit current DAC. All figures below come from simulation in ngspice with the sky130A models. The preamplifier core is drawn, and every bench simulates it from the netlist extracted from its layout. The other blocks are simulated on their schematics. No figure comes from the model, which is not built yet.
 
 ## Pins
 
@@ -164,14 +164,14 @@ An electrode step far beyond 4 mV drives the OTA to a rail and knocks x away fro
 
 ![Preamplifier core layout](plots/lade_preamp_layout.png)
 
-The preamplifier core (OTA, pseudo-resistor with its replicas and level shifts, init and short switches, and an 11 by 11 array of 1 pF MIM units with C_B at the centre) is drawn by layout/lade_preamp.py and measures 1074 um by 316 um. It passes the kit's KLayout deck and LVS. Magic's rules flag the element's ring gates and the dummies inside them (poly.11, no 90 degree turns of poly on diffusion, and poly.7 and poly.8 at each ring's notch), so the core does not pass DRC yet. The enclosed x diffusion that the ring gives needs another form that the kit allows. The plot is drawn by layout/plot_layout.py from the GDS.
+The preamplifier core (OTA, pseudo-resistor with its replicas and level shifts, init and short switches, and an 11 by 11 array of 1 pF MIM units with C_B at the centre) is drawn by layout/lade_preamp.py and measures 1074 um by 316 um. It passes Magic's full rules and the kit's KLayout deck, and LVS matches its schematic. The kit forbids bent gates (poly.11), so each device of the pseudo-resistor is two straight fingers with its charge dummy between them: x is a contacted strip between the first finger and the dummy, and it touches trench only at its two ends. The plot is drawn by layout/plot_layout.py from the GDS.
 
 ## What the simulations do not contain
 
-- The kit models no gate-edge junction current. x's diffusion (3.30 um²) and the element's other inner diffusions are bounded by gate edges, and the schematic gives each of them its gate edges as perimeter, so their junctions carry area current only. The figures of the high-pass corner and the init difference at 70 C rest on that.
+- The kit models no gate-edge junction current. x's strips (5.77 um² contacted, 4.81 um² joined through the dummy) are bounded by gate edges except at their ends, where 1.1 um of trench sidewall in all is given to the models as perimeter beyond W. The figures of the high-pass corner and the init difference at 70 C rest on that.
 - Each transconductor input device sits in its own p-well tied to its gate, inside a deep n-well tied to its drain. The p-well to deep n-well junction is in the cell with the kit's parameters, but the vertical npn of source, p-well and deep n-well is not in the FET model, and its gain is not simulated.
 - ngspice drops the temperature coefficient of res_xhigh_po. The DAC's unit current follows a replica of the degeneration resistor, and a run with both at 0.90 of their resistance at ff_hot (the crossing runs) lost 2.4% of the trim range. The same model gives that resistor almost no thermal noise in .noise; referred to the electrode the missing noise of the degeneration is about 0.03 µVrms over 1 to 200 Hz, estimated by hand.
 - The calibration logic runs as RTL inside ngspice. Its own supply current is not in the power figure; after done it gates its clock, so only leakage remains.
 - The channel benches run without mismatch. Mismatch enters through the offset bench, which runs the blocks one part at a time, each with its own draw of the bias tree.
 - ngspice devices are silent in transient, so the channel benches contain no noise. The noise figure comes from .noise of the preamplifier with the transconductor and the DAC behind it. The converter adds quantisation noise, which the counting shapes to first order, and that is not part of the figure.
-- The preamplifier's rows in the channel configuration are simulated on its schematic. The drawn core has its own configuration, whose gain, high-pass corner and noise come from the extracted cell (see Layout).
+- The preamplifier's rows in the channel configuration are simulated on the netlist extracted from its layout, with Magic's capacitances and no wire resistance. The other blocks are schematics with estimated wire loads.

@@ -36,9 +36,11 @@ The kit's periphery rule poly.11 forbids 90-degree turns of poly on diffusion, a
 
 Each device of the element is therefore two fingers in one diffusion with its charge dummy between them: outer strip, finger, inner strip, dummy, uncontacted strip, finger, outer strip. On the x side the inner strip is x, 0.30 um wide with its contacts, and it touches trench only at its two ends (0.6 um). The uncontacted strip (0.25 um, 0.5 um of trench at its ends) joins x through the dummy, which is on in use, and the second finger reaches x through it. x thus carries the shared diffusion of the element and the init path, plus a second strip that the dummy joins to it after release; 1.1 um of trench sidewall in all, which the schematic carries as perimeter beyond W, so the kit's models include its leakage (about 2 pS at 70 C). The out side has the same form around mid.
 
+The x side's outer strips are mid, in the vref well. With trench along their whole length they shunted mid to vref with tens of pS at 70 C, which pulled the high-pass corner at ff_hot down to a third of its value at tt and made the output in use differ from the calibrated one by several times the OTA's offset. Each of these strips therefore faces an off gate on vdd (19.23/0.5) with an uncontacted strip beyond it, so mid also touches trench only at its ends.
+
 Because the dummy's two terminals are different nodes, Magic's extraction gives each strip its drawn area once. (A dummy with both terminals on one node had that node's whole junction written twice.)
 
-While init is closed only the first finger joins x to mid, since the dummy is off, so the x-side fingers are each 19.23/1, as wide as the whole device before: with 9.6 um fingers the supply ramp at ss_cold left the output 0.12 V below vref. The out-side fingers are 10.175/1. The replicas are 77/1 and 38.5/1, which with the two fingers puts the high-pass corner at 0.31 Hz at ff_hot on the extracted core (at 110/1 and 55/1 it was 0.19 Hz). The dummies are 19.23/1.07 and 10.175/0.76, set by the release step at three corners.
+While init is closed only the first finger joins x to mid, since the dummy is off, so the x-side fingers are each 19.23/1, as wide as the whole device before: with 9.6 um fingers the supply ramp at ss_cold left the output 0.12 V below vref. The out-side fingers are 10.175/1, and the replicas stay 110/1 and 55/1 against the two fingers. The dummies are set by the release step at three corners.
 
 ## DAC steering switches
 
