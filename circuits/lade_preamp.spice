@@ -259,7 +259,7 @@ xn_io goe runb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 * it takes back the channel charge that lands on x (or mid). Its two terminals are two
 * nodes, so it adds no junction of its own (zero areas, gate edges as perimeter).
 * L is set by the release step at three corners (init_release).
-xp_dum xd gxd x vref sky130_fd_pr__pfet_01v8 w=19.23 l=1.07 ad=0 as=0 pd=19.23 ps=19.23 $ finger height, L from the release step
+xp_dum xd gxd x vref sky130_fd_pr__pfet_01v8 w=19.23 l=1.075 ad=0 as=0 pd=19.23 ps=19.23 $ finger height, L from the release step
 xp_dumo midd god mid out sky130_fd_pr__pfet_01v8 w=10.175 l=0.76 ad=0 as=0 pd=10.175 ps=10.175 $ finger height, L from the release step
 xn_dx gx init gxd vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum switch
 xp_dx gx initb gxd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum switch

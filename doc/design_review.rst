@@ -486,3 +486,63 @@ calibration RTL, CPU time or the level shifts' drive.
      - Every preamplifier row of ``signoff/lade.toml`` on the extracted
        core (pr_forward among them).
 
+
+Review of the fourth change
+---------------------------
+
+The kit forbids bent gates, so the element was redrawn with straight
+fingers and its dummy between them (doc/plan_changes.md, the section on
+the pseudo-resistor drawn with straight gates). One reviewer read only the
+specification, the plan and that list, and worked the cases by hand and
+with short runs of the kit's pfet_01v8 model cards at 70 C. U1 to U4 are
+that reading. The reading did not check the timing of the release charge
+against the dummy's drive, start-up beyond the init resistance, or supply
+coupling through the dummy's gate capacitance on x, and it ran no DRC or
+extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 26 33
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - U1
+     - The x side's outer strips (mid, 11.5 µm² in the vref well) lie on
+       trench along their whole length and shunt mid to vref with about
+       66 pS at ff, 70 C, which pulls the high-pass corner down at ff_hot.
+     - high
+     - Fixed: each of these strips faces an off gate on vdd (19.23/0.5)
+       with a vref strip beyond it, so mid touches trench only at its
+       ends. The high-pass corner at ff_hot rose from 0.32 to about 0.7 Hz
+       on the extracted core, and the replicas went back to 110/1 and
+       55/1.
+     - ``preamp_ac`` (row highpass) on the extracted core at three
+       corners; ``signoff/lade_preamp.toml`` (row core_highpass).
+   * - U2
+     - With init open the output sits at (1 + g_j/g) times the OTA's
+       offset, with init closed at once that offset. At ff_hot the ends of
+       x's strips alone give about 1.2 pS against the element's 2 to 4 pS,
+       so the offset in use is not the one calibrated.
+     - high
+     - Not fixed. The plan's second calibration pass with init open has to
+       wait several times C_B/g, about 3 s, against the 10 ms of the
+       calibration time row; a straight-gate x cannot lose its strip ends.
+     - ``offset`` (row init_diff, listed at ff_hot).
+   * - U3
+     - With mid shunted to vref, a step of +0.4 V at the output recovers
+       6 to 18 times slower than one of -0.4 V at ff_hot, so a sustained
+       swing rectifies.
+     - medium
+     - Reduced with U1's fix; the element's current reaching x is bounded
+       for both signs.
+     - ``pr_iv`` (row pr_current at ff_hot) and ``make overload``.
+   * - U4
+     - x and the strip joined to it border about 77 µm of gate edge, whose
+       junction current the kit does not model, so about 2 pS at 70 C is a
+       floor.
+     - low
+     - None possible in simulation; the datasheet states the edge length.
+     - Datasheet, section on what the simulations do not contain.

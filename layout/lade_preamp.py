@@ -158,12 +158,18 @@ def mos(layout, name, kind, w, l, nf, d, g, s, b, lvt=False):
     tile.rect("li", drains[0] + 0.065 - 0.08, -0.95, length + 0.73, -0.65)
     mcon_pin(tile, d, length + 0.52, -0.8)
 
-    # body: taps left, below and above, so every diffusion is near one
+    # body: taps left, below and above, so every diffusion is near one; a tall,
+    # wide tile closes the ring on the right too (latch-up distance, LU.3)
+    right = length
+    if wf > 28 and length > 10:
+        right = length + 1.5
+        tap_strip(tile, kind, length + 1.2, -1.3, right, wf + 0.85)
+        tile.rect("li", length + 1.185, -1.3, right + 0.015, wf + 0.85)
     body_tap(tile, kind, b, -2.25, -1.6, wf + 1.15)
-    tap_strip(tile, kind, -1.95, -1.6, length, -1.3)
-    tap_strip(tile, kind, -1.95, wf + 0.85, length, wf + 1.15)
+    tap_strip(tile, kind, -1.95, -1.6, right, -1.3)
+    tap_strip(tile, kind, -1.95, wf + 0.85, right, wf + 1.15)
     if kind == "p":
-        tile.rect("nwell", -2.45, -1.8, length + 0.2, wf + 1.35)
+        tile.rect("nwell", -2.45, -1.8, right + 0.2, wf + 1.35)
     tile.finish(wf + 1.55)
     return tile
 
@@ -432,7 +438,7 @@ def ota_row(layout, floor):
         floor.add("bottom", mos(layout, *args, **kwargs))
 
     add("p_bias", "p", 8, 4, 1, "b_ota", "b_ota", "vdd", "vdd", lvt=True)
-    add("p_tail", "p", 32, 4, 4, "tail", "b_ota", "vdd", "vdd", lvt=True)
+    add("p_tail", "p", 32, 4, 2, "tail", "b_ota", "vdd", "vdd", lvt=True)
     add("p_bn", "p", 2, 4, 1, "vbn", "b_ota", "vdd", "vdd", lvt=True)
     add("p_bc", "p", 2, 4, 1, "vcn", "b_ota", "vdd", "vdd", lvt=True)
     add("p_bp", "p", 0.5, 8, 1, "vcp", "vcp", "vdd", "vdd", lvt=True)
@@ -444,19 +450,19 @@ def ota_row(layout, floor):
 
     for name, drain, gate in (("p_inp_a", "fold_l", "vref"), ("p_inn_a", "fold_r", "x"),
                               ("p_inn_b", "fold_r", "x"), ("p_inp_b", "fold_l", "vref")):
-        add(name, "p", 240, 4, 12, drain, gate, "tail", "tail", lvt=True)
+        add(name, "p", 240, 4, 4, drain, gate, "tail", "tail", lvt=True)
     for name, drain, source in (("n_sl_a", "fold_l", "sl_mid"), ("n_sr_a", "fold_r", "sr_mid"),
                                 ("n_sr_b", "fold_r", "sr_mid"), ("n_sl_b", "fold_l", "sl_mid"),
                                 ("n_sl2_a", "sl_mid", "vss"), ("n_sr2_a", "sr_mid", "vss"),
                                 ("n_sr2_b", "sr_mid", "vss"), ("n_sl2_b", "sl_mid", "vss")):
         add(name, "n", 8, 20, 1, drain, "vbn", source, "vss")
 
-    add("n_cl", "n", 16, 4, 2, "mir", "vcn", "fold_l", "vss")
-    add("n_cr", "n", 16, 4, 2, "out", "vcn", "fold_r", "vss")
+    add("n_cl", "n", 16, 4, 1, "mir", "vcn", "fold_l", "vss")
+    add("n_cr", "n", 16, 4, 1, "out", "vcn", "fold_r", "vss")
     add("p_sl", "p", 8, 16, 1, "top_l", "mir", "vdd", "vdd", lvt=True)
     add("p_sr", "p", 8, 16, 1, "top_r", "mir", "vdd", "vdd", lvt=True)
-    add("p_cl", "p", 16, 2, 2, "mir", "vcp", "top_l", "vdd", lvt=True)
-    add("p_cr", "p", 16, 2, 2, "out", "vcp", "top_r", "vdd", lvt=True)
+    add("p_cl", "p", 16, 2, 1, "mir", "vcp", "top_l", "vdd", lvt=True)
+    add("p_cr", "p", 16, 2, 1, "out", "vcp", "top_r", "vdd", lvt=True)
 
     floor.add("bottom", mim(layout, "c_gx", "gx", "vref"))
     floor.add("bottom", mim(layout, "c_go", "go", "out"))
@@ -471,8 +477,8 @@ def element_row(layout, floor, dummy_x, dummy_out):
     add("n_pts", "n", 10, 8, 10, "ptp", "iptat", "vss", "vss")
     add("p_pt", "p", 2, 2, 1, "ptp", "ptp", "vdd", "vdd")
 
-    for side, reference, first, last, replica, fingers in (("x", "vref", "xs", "gx", 110, 10),
-                                                          ("o", "out", "os", "go", 55, 5)):
+    for side, reference, first, last, replica, fingers in (("x", "vref", "xs", "gx", 110, 2),
+                                                          ("o", "out", "os", "go", 55, 1)):
         add(f"p_{side}sr", "p", replica, 1, fingers, f"{first}1", f"{first}1", reference, reference)
         add(f"n_{side}sr", "n", 2, 8, 2, f"{first}1", "iptat", "vss", "vss")
         for stage in range(3):
@@ -480,8 +486,8 @@ def element_row(layout, floor, dummy_x, dummy_out):
             well = f"{first}{2 * stage + 2}"
             high = last if stage == 2 else f"{first}{2 * stage + 3}"
             add(f"p_{side}ss{stage}", "p", 4, 2, 1, well, "ptp", "vdd", "vdd")
-            add(f"p_{side}su{stage}", "p", 50, 1, 5, "vss", low, well, well)
-            add(f"p_{side}sd{stage}", "p", 50, 1, 5, high, high, well, well)
+            add(f"p_{side}su{stage}", "p", 50, 1, 1, "vss", low, well, well)
+            add(f"p_{side}sd{stage}", "p", 50, 1, 1, high, high, well, well)
             add(f"n_{side}sd{stage}", "n", 1, 8, 1, high, "iptat", "vss", "vss")
 
     floor.add("top", element(layout, "element_x", 19.23, dummy_x, "x", "mid", "gxe", "gxd", "vref", guard=True))
@@ -520,7 +526,7 @@ def element_row(layout, floor, dummy_x, dummy_out):
     add("p_hold", "p", 1, 0.15, 1, "plate", "shortb", "vref", "vdd")
 
 
-def build(path, dummy_x=1.07, dummy_out=0.76):
+def build(path, dummy_x=1.075, dummy_out=0.76):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("lade_preamp")

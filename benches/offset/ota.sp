@@ -35,9 +35,10 @@ rd1 0 d1 1k
 rd0 0 d0 1k
 xdac d5 d4 d3 d2 d1 d0 ia ib vdd 0 b_dac lade_dac
 
-* x carries femtoamps with init open, so node voltages are converged well below the
-* default tolerance, as in the release bench.
-.options reltol=1e-5 vntol=1e-8
+* x carries femtoamps with init open, so the relative tolerance is tightened. The
+* voltage tolerance stays at 1 uV: at 10 nV the open operating point of the drawn
+* core did not converge at some samples, and 1 uV is far below the figures' limits.
+.options reltol=1e-5 vntol=1e-6
 
 * With init open, x and mid hang on femtoamps, and a cold start of the second .op
 * can fail to converge at ff_hot. Starting both near vref lets it settle.

@@ -13,7 +13,7 @@ LADE is one ECG and EEG read-out channel for a wearable patch SoC on SKY130. An 
 | Block | File | What it is |
 |---|---|---|
 | lade_bias | circuits/lade_bias.spice | cascoded mirror tree from iref, separate converter thresholds, DAC reference from a fixed voltage over a replica of the degeneration resistor |
-| lade_preamp | circuits/lade_preamp.spice | C_A = 100 pF, C_B = 1 pF, PMOS-input folded-cascode OTA, bounded pseudo-resistor biased from iptat through a replica, init and short switches |
+| lade_preamp | circuits/lade_preamp.spice, layout/lade_preamp.py | C_A = 100 pF, C_B = 1 pF, PMOS-input folded-cascode OTA, bounded pseudo-resistor biased from iptat through a replica, init and short switches; drawn, and simulated from its extracted netlist |
 | lade_gm | circuits/lade_gm.spice | nfet_01v8_lvt pair with each well on its gate, in weak inversion, with res_xhigh_po degeneration, cascoded tails and sinking outputs cascoded from the inputs |
 | lade_dac | circuits/lade_dac.spice | 6-bit binary-weighted sinking units, one instance per unit |
 | lade_ifc | circuits/lade_ifc.spice | 2 pF integrator from vdd over a 0.25 V swing, NMOS-input comparator, one-shot reset |

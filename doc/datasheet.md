@@ -168,7 +168,7 @@ The preamplifier core (OTA, pseudo-resistor with its replicas and level shifts, 
 
 ## What the simulations do not contain
 
-- The kit models no gate-edge junction current. x's strips (5.77 um² contacted, 4.81 um² joined through the dummy) are bounded by gate edges except at their ends, where 1.1 um of trench sidewall in all is given to the models as perimeter beyond W. The figures of the high-pass corner and the init difference at 70 C rest on that.
+- The kit models no gate-edge junction current. x's strips (5.77 um² contacted, 4.81 um² joined through the dummy) are bounded by gate edges except at their ends, where 1.1 um of trench sidewall in all is given to the models as perimeter beyond W. They border about 77 um of gate edge, whose current at 70 C is not simulated, so the figures of the high-pass corner and the init difference at 70 C rest on the trench and area parts alone.
 - Each transconductor input device sits in its own p-well tied to its gate, inside a deep n-well tied to its drain. The p-well to deep n-well junction is in the cell with the kit's parameters, but the vertical npn of source, p-well and deep n-well is not in the FET model, and its gain is not simulated.
 - ngspice drops the temperature coefficient of res_xhigh_po. The DAC's unit current follows a replica of the degeneration resistor, and a run with both at 0.90 of their resistance at ff_hot (the crossing runs) lost 2.4% of the trim range. The same model gives that resistor almost no thermal noise in .noise; referred to the electrode the missing noise of the degeneration is about 0.03 µVrms over 1 to 200 Hz, estimated by hand.
 - The calibration logic runs as RTL inside ngspice. Its own supply current is not in the power figure; after done it gates its clock, so only leakage remains.
