@@ -18,3 +18,16 @@ Without the inductors the bench still costs 4 to 6 s of CPU per simulated micros
 The 5 ns maximum step and Gear integration stay, because larger steps made the converter's reset latch ring into runt pulses and moved the rate difference by several kHz. A 10 ns maximum step saved only 9% of the CPU over 15 us and moved each path's period by about 0.2%.
 
 With these changes the bench took 691 s of CPU at tt, 673 s at ss_cold and 582 s at ff_hot in single-bench runs of 2026-12-21 (`signoff sim`, two or three runs side by side), and gave 94.9, 78.9 and 117.0 Hz/uV. pathdrift, with the same solver and 25 periods a code instead of 40, took 574 s at tt.
+
+## Again with the extracted preamplifier
+
+When the channel configuration took the preamplifier's layout key, CI ran over its 30 minutes: `bash .ci/run` at commit 186b21f took 1941 s, with the channel bench at 1144 to 1294 s a corner and pathdrift at 1180 s, against 633 to 688 s and 588 s on the schematic. Magic writes every finger of a drawn device as a transistor of its own, and the drawn core had 235 of them against 118 in the schematic. The short polarity bench at tt shows the cost, in runs of 2026-12-21 (the three extracted runs side by side, the others alone):
+
+| Preamplifier netlist | Transistors in the core | CPU |
+|---|---|---|
+| schematic | 118 | 45 s |
+| extracted | 235 | 73 s |
+| extracted, without its 408 wiring capacitors | 235 | 79 s |
+| extracted, parallel fingers merged by hand in a copy | 86 | 33 s |
+
+The wiring capacitance costs nothing measurable; the transistor count does. The input pair is now drawn in 4 fingers a tile instead of 12, the level shifts in one finger, the replicas in one and two, and the cascodes and the tail in one and two, which leaves 137 transistors in the extracted core. Tall tiles get a well tap on their right side, so every diffusion stays within the latch-up distance. The 1 nA sink units stay one finger each, since their ratios rest on identical units.

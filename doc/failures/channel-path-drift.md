@@ -29,3 +29,7 @@ pathdrift at tt (2026-12-21) then gave:
 The 1 um switches are kept. With 2 um the larger switch capacitance on the integrators slows both paths and the inner codes move off the line again, so the switch's coupling is not the only part. The row stays open with three attempts recorded.
 
 The half-swing converter with the DTMOS transconductor also fires a little slower in this bench, and the 31st rise of a path no longer came inside the 37 us run, so the measure failed. Each code now runs for 40 us.
+
+## On the extracted preamplifier
+
+Once the channel configuration simulated the preamplifier from its layout, pathdrift read 120.5% at commit 186b21f and 136.9% at dd96120 (CI runs of 2026-12-21). At dd96120 the rate differences at codes 27, 31, 33 and 37 were -7.70, -1.94, -0.92 and +3.03 kHz, with a step of 1.07 kHz, so code 31 sits 1.5 kHz above the line and the two inner codes are barely a step apart. The preamplifier is the only block that changed since the 27.3% on its schematic (redrawn element, off gates along mid, its extracted wiring), and which of these moves the paths' phase was not traced.

@@ -28,3 +28,24 @@ Part of that was the schematic's bookkeeping. The kit's models take any perimete
 | ff_hot | -3.76 | 19 of 20 |
 
 At ff_hot the difference is still about five times the OTA's offset. It follows the larger x and mid diffusions in the vref well, which at 70 C conduct several times the element's 3 pS. A smaller x needs a smaller ring, which the extraction does not allow below about 6 um, and mid enclosed by its own ring adds a third gate. Either way the enclosed rings break the kit's rule poly.11, so the x node needs a new form in the plan, and the plan's second calibration pass with init open remains the way to trim the offset in use. The row stays open.
+
+## With straight gates
+
+The kit forbids the rings, so the element became two straight fingers with the dummy between them. In the first such drawing the x side's outer strips (mid) lay on trench along their whole length in the vref well, and init_diff at ff_hot read -6.82 mV (17 of 20 samples outside, extracted core, 2026-12-21). With off gates along those strips, mid touches trench only at its ends, and the CI run of 2026-12-21 at commit dd96120 gave:
+
+| Corner | init_diff worst (mV) | Samples outside ±0.2 mV |
+|---|---|---|
+| tt | +0.015 | 0 of 20 |
+| ss_cold | +0.047 | 0 of 20 |
+| ff_hot | +0.739 | 12 of 20 |
+
+## Attempts and what is left
+
+| Attempt | Element | init_diff at ff_hot, worst of 20 |
+|---|---|---|
+| 1 | first cut, 4/1 device with its dummy on x | -0.460 mV |
+| 2 | gate rings sized to what extracts | -3.76 mV |
+| 3 | straight fingers, trench along mid | -6.82 mV |
+| 4 | straight fingers, off gates along mid | +0.739 mV |
+
+The difference is k·V_os, with k the ratio of the junction conductance on x to the element's. The two ends of x's contacted strip alone leave 0.6 um of trench, about 1.2 pS at 70 C in the kit's model, and a straight-gate x cannot lose them. The element itself may not exceed 2π · 1 Hz · C_B, 6.3 pS, or the high-pass corner leaves its row, so k stays above about 0.2 at ff_hot, and an OTA offset of 1 mV already leaves 0.2 mV. The plan's second calibration pass with init open would trim the offset in use, but it has to wait several times C_B/g, about a second, against the specification's 10 ms for the calibration. The row therefore stays open at ff_hot.
