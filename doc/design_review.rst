@@ -424,11 +424,12 @@ calibration RTL, CPU time or the level shifts' drive.
        output in use differs from the calibrated one by several times the
        OTA's offset.
      - high
-     - Not fixed. The schematic gives the gate-bounded inner diffusions
-       their gate edges as perimeter. A smaller x, enclosed mid, or the
-       plan's second calibration pass with init open remain.
-     - ``offset`` (row init_diff, listed: 19 of 20 samples outside ±0.2 mV
-       at ff_hot).
+     - Partly fixed. mid now faces off gates instead of trench (U1), and
+       x touches trench only at the ends of its strips; at ff_hot the
+       difference is still up to 0.74 mV. The plan's second calibration
+       pass with init open would need about a second.
+     - ``offset`` (row init_diff: met at tt and ss_cold, 12 of 20 samples
+       outside ±0.2 mV at ff_hot, listed).
    * - T7
      - Ring gates turn poly by 90° on diffusion, which the kit's rule
        poly.11 forbids; the kit's KLayout deck does not check it.
@@ -516,9 +517,9 @@ extraction.
      - high
      - Fixed: each of these strips faces an off gate on vdd (19.23/0.5)
        with a vref strip beyond it, so mid touches trench only at its
-       ends. The high-pass corner at ff_hot rose from 0.32 to about 0.7 Hz
-       on the extracted core, and the replicas went back to 110/1 and
-       55/1.
+       ends. With the replicas back at 110/1 and 55/1 the high-pass corner
+       of the extracted core is 0.54, 0.36 and 0.77 Hz at tt, ss_cold and
+       ff_hot (CI run at 9e0aa79).
      - ``preamp_ac`` (row highpass) on the extracted core at three
        corners; ``signoff/lade_preamp.toml`` (row core_highpass).
    * - U2

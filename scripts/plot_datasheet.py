@@ -26,7 +26,7 @@ def preamp_response(spec, out):
     axis.semilogx(data[:, 0], data[:, 1])
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("gain, in to out (dB)")
-    axis.set_title("Preamplifier at tt, schematic (bench preamp_ac)", fontsize=9)
+    axis.set_title("Preamplifier at tt, extracted core (bench preamp_ac)", fontsize=9)
     axis.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
     figure.savefig(out / "preamp_ac.png")
@@ -38,7 +38,7 @@ def channel_trajectory(spec, out):
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 4.2), dpi=100, sharex=True)
     upper.plot(time_us, data[:, 1], drawstyle="steps-post")
     upper.set_ylabel("trim code")
-    upper.set_title("Channel at tt with the logic acting, schematic (bench channel)", fontsize=9)
+    upper.set_title("Channel at tt with the logic acting, extracted preamplifier (bench channel)", fontsize=9)
     for column, name in ((5, "done"), (7, "init"), (9, "short")):
         upper.plot(time_us, data[:, column] / data[:, column].max() * 8, linewidth=0.6, label=name)
     upper.legend(fontsize=7, loc="upper right")

@@ -22,29 +22,29 @@ LADE is one ECG and EEG read-out channel for a wearable patch SoC on SKY130. An 
 
 ## Results
 
-The tables are spec/table.md of the CI run of 2026-12-21 at commit b81bea7 (`bash .ci/run` in a clean clone with an empty HOME, 8 cores, 23.5 minutes of wall time), copied unchanged. The channel configuration's figures come from the schematics at the corners tt, ss_cold and ff_hot, so its rows marked (extracted) were simulated on the preamplifier's schematic; the drawn core's own configuration follows, on the extracted cell. The model is not built. A row marked not measured or missed is listed with its reason in signoff/pending.
+The tables are spec/table.md of the CI run of 2026-12-21 at commit 9e0aa79 (`bash .ci/run` in a clean clone with an empty HOME, 8 cores, 28.9 minutes of wall time), copied unchanged. That run failed only on a planted fault whose judging row was changed afterwards; the circuits are those of the final commit. The preamplifier is simulated from the netlist extracted from its layout, and the other blocks from their schematics (signoff words every row "on the schematic" while any cell is a schematic). The drawn core's own configuration follows. The model is not built. A row marked not measured or missed is listed with its reason in signoff/pending.
 
 The conversion gain comes from the channel bench, which holds every block as transistors with the logic acting. After calibration the electrode is held at 0 mV, +4 mV and -4 mV, and the gain is the change of the rate difference between +4 mV and -4 mV over 8 mV. Each level lasts about four of the preamplifier's closed-loop time constants, so these figures read 1 to 4% low (listed in signoff/pending).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Preamplifier gain at 10 Hz (extracted) | at least 39, at most 41 | 39.857 | dB | ff_hot | 39.857 | 39.994 | met on the schematic |
-| Preamplifier high-pass corner (extracted) | at least 0.2, at most 1 | 0.24961 | Hz | ff_hot | 0.24961 | 0.55666 | met on the schematic |
-| Input-referred noise, 1 to 200 Hz, estimated from .noise (extracted) | at most 8 | 2.5984 | uVrms | ss_cold | 2.566 | 2.5984 | met on the schematic |
-| Input-referred supply rejection at 50 Hz | at least 60 | 81.145 | dB | ss_cold | 81.145 | 85.251 | met on the schematic |
+| Preamplifier gain at 10 Hz (extracted) | at least 39, at most 41 | 39.943 | dB | ff_hot | 39.943 | 39.973 | met on the schematic |
+| Preamplifier high-pass corner (extracted) | at least 0.2, at most 1 | 0.35809 | Hz | ss_cold | 0.35809 | 0.77375 | met on the schematic |
+| Input-referred noise, 1 to 200 Hz, estimated from .noise (extracted) | at most 8 | 2.6029 | uVrms | ss_cold | 2.566 | 2.6029 | met on the schematic |
+| Input-referred supply rejection at 50 Hz | at least 60 | 79.099 | dB | ss_cold | 79.099 | 81.747 | met on the schematic |
 | Trim range above zero, referred to the transconductor input | at least 20 | 26.802 | mV | ss_cold | 26.802 | 28.303 | met on the schematic |
 | Trim range below zero, referred to the transconductor input | at least 20 | 26.801 | mV | ss_cold | 26.801 | 28.303 | met on the schematic |
 | Residual offset after calibration, referred to the transconductor input (model, transistor mismatch) | at most 1 |  | mV |  |  |  | not measured |
-| Supply power | at most 30 | 17.469 | uW | tt | 17.469 | 17.469 | met on the schematic |
-| Offset before trim, referred to the transconductor input (transistor mismatch) | no limit | 1.9065 | mV | tt sample 1 | -14.434 | 15.887 | measured on the schematic (stretch) |
+| Supply power | at most 30 | 17.422 | uW | tt | 17.422 | 17.422 | met on the schematic |
+| Offset before trim, referred to the transconductor input (transistor mismatch) | no limit | 3.0844 | mV | tt sample 1 | -14.501 | 15.341 | measured on the schematic (stretch) |
 | Calibration time (model) | at most 10 |  | ms |  |  |  | not measured (stretch) |
 | Conversion nonlinearity over the 4 mV input range, share of full scale (model) | at most 0.25 |  | % |  |  |  | not measured (stretch) |
-| Preamplifier output swing about its quiescent level | at least 0.4 | 0.483 | V | ff_hot | 0.483 | 0.48541 | met on the schematic |
-| Preamplifier loop phase margin, amplifying | at least 60 | 96.293 | deg | ff_hot | 96.293 | 98.673 | met on the schematic |
-| Preamplifier loop phase margin, initialisation switch closed | at least 45 | 89.367 | deg | ss_cold | 89.367 | 99.603 | met on the schematic |
-| Settling of bias and preamplifier after the supply ramp | at most 500 | 425.73 | us | ff_hot | 244.28 | 425.73 | met on the schematic |
-| Conversion gain, count-difference rate per input microvolt, typical | at least 90, at most 150 | 96.605 | Hz/uV | tt | 96.605 | 96.605 | met on the schematic |
-| Conversion gain, count-difference rate per input microvolt | at least 60, at most 200 | 76.836 | Hz/uV | ss_cold | 76.836 | 119.36 | met on the schematic |
+| Preamplifier output swing about its quiescent level | at least 0.4 | 0.48152 | V | ff_hot | 0.48152 | 0.48581 | met on the schematic |
+| Preamplifier loop phase margin, amplifying | at least 60 | 95.24 | deg | ff_hot | 95.24 | 97.453 | met on the schematic |
+| Preamplifier loop phase margin, initialisation switch closed | at least 45 | 83.944 | deg | ss_cold | 83.944 | 99.136 | met on the schematic |
+| Settling of bias and preamplifier after the supply ramp | at most 500 | 455.85 | us | ff_hot | 262.55 | 455.85 | met on the schematic |
+| Conversion gain, count-difference rate per input microvolt, typical | at least 90, at most 150 | 92.118 | Hz/uV | tt | 92.118 | 92.118 | met on the schematic |
+| Conversion gain, count-difference rate per input microvolt | at least 60, at most 200 | 74.091 | Hz/uV | ss_cold | 74.091 | 113.46 | met on the schematic |
 | Model against transistors, count-difference rate over the input range, share of full scale | at most 3 |  | % |  |  |  | not measured |
 | Self-checking bench of the calibration logic around the model: failed cases | at most 0 |  |  |  |  |  | not measured |
 | Self-checking bench of the calibration logic: cases run | at least 8 |  |  |  |  |  | not measured |
@@ -52,12 +52,12 @@ The conversion gain comes from the channel bench, which holds every block as tra
 | Routing violations in the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack at the slow and fast Liberty corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at the slow and fast Liberty corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Pseudo-resistor current reaching x over out - x of -0.4 to +0.4 V, as a multiple of iptat/262144 | at most 20 | 3.5826 |  | tt | 3.0848 | 3.5826 | met on the schematic |
-| Output 10 ms after a 4 mV input step, worst polarity, against a linear decay at iptat/262144 into C_B, as a share of the output step | at most 10 | 0.58876 | % | tt | 0.47044 | 0.58876 | met on the schematic |
-| Output 10 ms after init opens against just before, with short released 16 us after init | at least -0.2, at most 0.2 | -0.1308 | mV | ss_cold | -0.1308 | 0.0858 | met on the schematic |
-| Largest forward bias of a diffusion in x's well over the element's +/-0.4 V sweep (about U_t or less) | at most 35 | 22.453 | mV | ss_cold | 6.4389 | 22.453 | met on the schematic |
-| Largest output excursion about vref after release, the electrode at +4 mV through calibration and at -4 mV 30 us after short opens | at most 0.45 | 0.39516 | V | tt | 0.39179 | 0.39516 | met on the schematic |
-| Preamplifier output against vref with init closed, just before init opens in the start-up bench; a start-up with the element off holds out hundreds of mV away | at least -5, at most 5 | -0.8695 | mV | ss_cold | -0.8695 | -0.1286 | met on the schematic |
+| Pseudo-resistor current reaching x over out - x of -0.4 to +0.4 V, as a multiple of iptat/262144 | at most 20 | 4.5406 |  | ff_hot | 3.0809 | 4.5406 | met on the schematic |
+| Output 10 ms after a 4 mV input step, worst polarity, against a linear decay at iptat/262144 into C_B, as a share of the output step | at most 10 | 0.64181 | % | ss_cold | 0.24622 | 0.64181 | met on the schematic |
+| Output 10 ms after init opens against just before, with short released 16 us after init | at least -0.2, at most 0.2 | -0.1618 | mV | ff_hot | -0.1618 | -0.0192 | met on the schematic |
+| Largest forward bias of a diffusion in x's well over the element's +/-0.4 V sweep (about U_t or less) | at most 35 | 25.001 | mV | ff_hot | 22.786 | 25.001 | met on the schematic |
+| Largest output excursion about vref after release, the electrode at +4 mV through calibration and at -4 mV 30 us after short opens | at most 0.45 | 0.39953 | V | ff_hot | 0.39309 | 0.39953 | met on the schematic |
+| Preamplifier output against vref with init closed, just before init opens in the start-up bench; a start-up with the element off holds out hundreds of mV away | at least -5, at most 5 | -0.9004 | mV | ss_cold | -0.9004 | -0.0869 | met on the schematic |
 | Trim range straddles zero: codes 0 and 63 null at opposite input polarities | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Trim bench bias nodes inside the rails (no false operating point of the poly resistors) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Transconductance within 1% of its value at zero over +/-0.4 V at the swept input, outputs at vdd and vdd - 0.32 V | at most 1 | 0.8818 | % | ff_hot | 0.35601 | 0.8818 | met on the schematic |
@@ -72,22 +72,22 @@ The conversion gain comes from the channel bench, which holds every block as tra
 | Converter bench thresholds and bias inside their ranges (no false operating point of the poly resistors) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Calibration logic in ngspice with pulse_p faster than pulse_n: kept trim code | at least 0, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Calibration logic in ngspice, short build: time from reset release to done | at least 150, at most 220 | 184.61 | us | tt | 184.61 | 184.61 | met on the schematic |
-| Two-path rate difference near zero input: worst deviation of codes 31 to 33 from the line through codes 27 and 37, share of one code step | at most 10 | 27.284 | % | tt | 27.284 | 27.284 | missed on the schematic |
+| Two-path rate difference near zero input: worst deviation of codes 31 to 33 from the line through codes 27 and 37, share of one code step | at most 10 | 136.91 | % | tt | 136.91 | 136.91 | missed on the schematic |
 | Trim code kept by the logic in the channel bench, with the transconductor's reference held 0.3 V low during calibration | at least 63, at most 63 | 63 |  | tt | 63 | 63 | met on the schematic |
-| Preamplifier output excursion about vref in the channel bench after done, electrode at 0, +4 and -4 mV | at most 0.45 | 0.38372 | V | ff_hot | 0.36359 | 0.38372 | met on the schematic |
-| Short-build calibration finished before the channel bench stops the clock and removes the injected offset | at most 78 | 74.602 | us | ss_cold | 71.352 | 74.602 | met on the schematic |
-| Channel core in calibration: rate difference (pulse_p minus pulse_n) at trim code 48 less that at code 15 | at least 15, at most 60 | 24.522 | kHz | ss_cold | 24.522 | 37.573 | met on the schematic |
+| Preamplifier output excursion about vref in the channel bench after done, electrode at 0, +4 and -4 mV | at most 0.45 | 0.36704 | V | ff_hot | 0.346 | 0.36704 | met on the schematic |
+| Short-build calibration finished before the channel bench stops the clock and removes the injected offset | at most 78 | 74.602 | us | ss_cold | 71.353 | 74.602 | met on the schematic |
+| Channel core in calibration: rate difference (pulse_p minus pulse_n) at trim code 48 less that at code 15 | at least 15, at most 60 | 24.037 | kHz | ss_cold | 24.037 | 38.871 | met on the schematic |
 | Widest code-to-code step of the trim DAC under mismatch, outputs held at vdd - 0.125 V, referred to the transconductor input; the residual after calibration is half the widest step plus the counting error, so 1.2 mV leaves the 1 mV residual its margin | at most 1.2 | 1.0753 | mV | tt sample 17 | 0.81957 | 1.0753 | met on the schematic |
 | Narrowest code-to-code step of the trim DAC under mismatch, referred to the transconductor input; a negative step is a non-monotonic code, where the search can settle on the wrong side | at least 0 | 0.51003 | mV | ss_cold sample 10 | 0.51003 | 0.94152 | met on the schematic |
-| Preamplifier output in use (init and short open) less that with init closed, from two operating points under mismatch; calibration trims the second, so they must agree as closely as the release step of init_step | at least -0.2, at most 0.2 | -3.7629 | mV | ff_hot sample 6 | -3.7629 | 2.8721 | missed on the schematic |
+| Preamplifier output in use (init and short open) less that with init closed, from two operating points under mismatch; calibration trims the second, so they must agree as closely as the release step of init_step | at least -0.2, at most 0.2 | 0.73853 | mV | ff_hot sample 9 | -0.73482 | 0.73853 | missed on the schematic |
 
 The drawn preamplifier core (signoff/lade_preamp.toml), on its extracted netlist:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain at 10 Hz of the extracted preamplifier core | at least 39, at most 41 | 39.903 | dB | ss_cold | 39.903 | 39.961 | met |
-| High-pass corner of the extracted preamplifier core | at least 0.2, at most 1 | 0.95769 | Hz | ff_hot | 0.30989 | 0.95769 | met |
-| Input-referred noise of the extracted core, 1 to 200 Hz, estimated from .noise | at most 8 | 2.5688 | uVrms | ss_cold | 2.483 | 2.5688 | met |
+| Gain at 10 Hz of the extracted preamplifier core | at least 39, at most 41 | 39.951 | dB | ss_cold | 39.951 | 40.022 | met |
+| High-pass corner of the extracted preamplifier core | at least 0.2, at most 1 | 0.35812 | Hz | ss_cold | 0.35812 | 0.78124 | met |
+| Input-referred noise of the extracted core, 1 to 200 Hz, estimated from .noise | at most 8 | 2.5307 | uVrms | ss_cold | 2.483 | 2.5307 | met |
 
 ## Use
 

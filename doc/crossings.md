@@ -44,36 +44,36 @@ The range drops by 2.4%, where a unit current that ignored the resistor would ha
 
 ## Results
 
-`make crossings` on 2026-12-21, on the schematics as they stand after the transconductor's degeneration was set to 345 um, the element was resized to its drawn rings and the DAC's steering switches were lengthened to 1 um. An earlier run of the same day, on the circuits before those changes, found the preamplifier stuck at start-up at ss_cold; that case is described under Start-up. Misses are listed under Misses below.
+`make crossings` on 2026-12-21 at commit 9e0aa79, with the preamplifier extracted from its layout (each element device two straight fingers, off gates along mid) and the other blocks as schematics. An earlier run of the same day, on the circuits before the element was resized, found the preamplifier stuck at start-up at ss_cold; that case is described under Start-up. A run on the element's gate rings (schematic) read the high-pass corner at 0.196 Hz at ff_hot_rc_high, which the off gates along mid have removed (0.615 Hz here). Misses are listed under Misses below.
 
 ### Preamplifier
 
 | Corner | Row | Figure | Limit | Status |
 |---|---|---|---|---|
-| ss_cold_rc_low | gain | 39.96613 dB | at least 39, at most 41 | met on the schematic |
-| ss_cold_rc_low | highpass | 0.4897804 Hz | at least 0.2, at most 1 | met on the schematic |
-| ss_cold_rc_low | swing | 0.485324 V | at least 0.4 | met on the schematic |
-| ss_cold_rc_low | swing_decay | 0.653238 % | at most 10 | met on the schematic |
-| ss_cold_rc_low | stability | 97.5071 deg | at least 60 | met on the schematic |
-| ss_cold_rc_low | stability_init | 85.4463 deg | at least 45 | met on the schematic |
-| ff_hot_1v65_rc_low | gain | 39.85408 dB | at least 39, at most 41 | met on the schematic |
-| ff_hot_1v65_rc_low | highpass | 0.2630962 Hz | at least 0.2, at most 1 | met on the schematic |
-| ff_hot_1v65_rc_low | swing | 0.473542 V | at least 0.4 | met on the schematic |
-| ff_hot_1v65_rc_low | swing_decay | 0.49938 % | at most 10 | met on the schematic |
-| ff_hot_1v65_rc_low | stability | 96.4018 deg | at least 60 | met on the schematic |
-| ff_hot_1v65_rc_low | stability_init | 98.6312 deg | at least 45 | met on the schematic |
-| ff_hot_1v65_rc_high | gain | 39.87592 dB | at least 39, at most 41 | met on the schematic |
-| ff_hot_1v65_rc_high | highpass | 0.2069629 Hz | at least 0.2, at most 1 | met on the schematic |
-| ff_hot_1v65_rc_high | swing | 0.474554 V | at least 0.4 | met on the schematic |
-| ff_hot_1v65_rc_high | swing_decay | 0.287653 % | at most 10 | met on the schematic |
-| ff_hot_1v65_rc_high | stability | 97.2435 deg | at least 60 | met on the schematic |
-| ff_hot_1v65_rc_high | stability_init | 99.2823 deg | at least 45 | met on the schematic |
-| ff_hot_rc_high | gain | 39.87909 dB | at least 39, at most 41 | met on the schematic |
-| ff_hot_rc_high | highpass | 0.1964444 Hz | at least 0.2, at most 1 | missed on the schematic |
-| ff_hot_rc_high | swing | 0.484088 V | at least 0.4 | met on the schematic |
-| ff_hot_rc_high | swing_decay | 0.340548 % | at most 10 | met on the schematic |
-| ff_hot_rc_high | stability | 97.127 deg | at least 60 | met on the schematic |
-| ff_hot_rc_high | stability_init | 99.8494 deg | at least 45 | met on the schematic |
+| ss_cold_rc_low | gain | 39.95381 dB | at least 39, at most 41 | met on the schematic |
+| ss_cold_rc_low | highpass | 0.4515204 Hz | at least 0.2, at most 1 | met on the schematic |
+| ss_cold_rc_low | swing | 0.485875 V | at least 0.4 | met on the schematic |
+| ss_cold_rc_low | swing_decay | 0.815308 % | at most 10 | met on the schematic |
+| ss_cold_rc_low | stability | 96.4051 deg | at least 60 | met on the schematic |
+| ss_cold_rc_low | stability_init | 79.7499 deg | at least 45 | met on the schematic |
+| ff_hot_1v65_rc_low | gain | 39.92329 dB | at least 39, at most 41 | met on the schematic |
+| ff_hot_1v65_rc_low | highpass | 0.7968361 Hz | at least 0.2, at most 1 | met on the schematic |
+| ff_hot_1v65_rc_low | swing | 0.472294 V | at least 0.4 | met on the schematic |
+| ff_hot_1v65_rc_low | swing_decay | 0.499927 % | at most 10 | met on the schematic |
+| ff_hot_1v65_rc_low | stability | 95.3534 deg | at least 60 | met on the schematic |
+| ff_hot_1v65_rc_low | stability_init | 97.2637 deg | at least 45 | met on the schematic |
+| ff_hot_1v65_rc_high | gain | 39.93458 dB | at least 39, at most 41 | met on the schematic |
+| ff_hot_1v65_rc_high | highpass | 0.6335007 Hz | at least 0.2, at most 1 | met on the schematic |
+| ff_hot_1v65_rc_high | swing | 0.473581 V | at least 0.4 | met on the schematic |
+| ff_hot_1v65_rc_high | swing_decay | 0.293285 % | at most 10 | met on the schematic |
+| ff_hot_1v65_rc_high | stability | 96.1293 deg | at least 60 | met on the schematic |
+| ff_hot_1v65_rc_high | stability_init | 98.1801 deg | at least 45 | met on the schematic |
+| ff_hot_rc_high | gain | 39.95105 dB | at least 39, at most 41 | met on the schematic |
+| ff_hot_rc_high | highpass | 0.6149653 Hz | at least 0.2, at most 1 | met on the schematic |
+| ff_hot_rc_high | swing | 0.482909 V | at least 0.4 | met on the schematic |
+| ff_hot_rc_high | swing_decay | 0.481543 % | at most 10 | met on the schematic |
+| ff_hot_rc_high | stability | 96.0057 deg | at least 60 | met on the schematic |
+| ff_hot_rc_high | stability_init | 99.5735 deg | at least 45 | met on the schematic |
 
 ### Transconductor
 
@@ -154,14 +154,14 @@ The range drops by 2.4%, where a unit current that ignored the resistor would ha
 
 | Corner | Row | Figure | Limit | Status |
 |---|---|---|---|---|
-| ss_cold_rc_low | startup | 252.676 us | at most 500 | met on the schematic |
-| ss_cold_rc_low | startup_level | -0.8022 mV | at least -5, at most 5 | met on the schematic |
-| ff_hot_1v65_rc_low | startup | 474.49 us | at most 500 | met on the schematic |
-| ff_hot_1v65_rc_low | startup_level | -0.2653 mV | at least -5, at most 5 | met on the schematic |
-| ff_hot_1v65_rc_high | startup | 339.156 us | at most 500 | met on the schematic |
-| ff_hot_1v65_rc_high | startup_level | -0.267 mV | at least -5, at most 5 | met on the schematic |
-| ff_hot_rc_high | startup | 250.078 us | at most 500 | met on the schematic |
-| ff_hot_rc_high | startup_level | -0.2632 mV | at least -5, at most 5 | met on the schematic |
+| ss_cold_rc_low | startup | 319.799 us | at most 500 | met on the schematic |
+| ss_cold_rc_low | startup_level | -0.8807 mV | at least -5, at most 5 | met on the schematic |
+| ff_hot_1v65_rc_low | startup | 471.838 us | at most 500 | met on the schematic |
+| ff_hot_1v65_rc_low | startup_level | -0.2625 mV | at least -5, at most 5 | met on the schematic |
+| ff_hot_1v65_rc_high | startup | 411.696 us | at most 500 | met on the schematic |
+| ff_hot_1v65_rc_high | startup_level | -0.2645 mV | at least -5, at most 5 | met on the schematic |
+| ff_hot_rc_high | startup | 277.91 us | at most 500 | met on the schematic |
+| ff_hot_rc_high | startup_level | -0.2614 mV | at least -5, at most 5 | met on the schematic |
 
 ### Trim DAC, resistors at 0.90 (R8)
 
@@ -176,18 +176,16 @@ The range drops by 2.4%, where a unit current that ignored the resistor would ha
 
 | Bench | ss_cold_rc_low | ff_hot_1v65_rc_low | ff_hot_1v65_rc_high | ff_hot_rc_high | ff_hot |
 |---|---|---|---|---|---|
-| preamp_ac | 7.2 | 9.0 | 7.8 | 7.9 |  |
-| stability | 11.1 | 9.8 | 10.3 | 9.2 |  |
-| preamp_swing | 23.0 | 23.2 | 19.5 | 20.9 |  |
-| gm_dc | 11.7 | 13.8 | 14.1 | 13.5 |  |
-| trim | 17.7 | 47.5 | 50.6 | 49.6 | 42.8 |
-| ifc | 32.1 | 30.9 | 25.4 | 27.3 |  |
-| startup | 35.6 | 32.9 | 33.9 | 36.9 |  |
-| r8_trim |  |  |  |  | 41.9 |
+| preamp_ac | 13.0 | 13.8 | 13.2 | 13.1 |  |
+| stability | 13.2 | 13.8 | 15.3 | 12.9 |  |
+| preamp_swing | 25.4 | 25.2 | 29.0 | 29.6 |  |
+| gm_dc | 10.4 | 10.6 | 8.5 | 11.2 |  |
+| trim | 11.9 | 31.9 | 32.6 | 33.6 | 32.1 |
+| ifc | 22.4 | 23.7 | 21.2 | 19.1 |  |
+| startup | 33.1 | 36.6 | 43.5 | 34.4 |  |
+| r8_trim |  |  |  |  | 31.9 |
 
 ## Misses
-
-**Preamplifier, high-pass corner at ff_hot_rc_high.** highpass reads 0.196 Hz against at least 0.2 Hz. The element's inner diffusions now carry their gate edges as perimeter, so their junctions no longer add to the element's conductance at 70 C, and the corner rests on the element alone: 0.250 Hz at ff_hot, and lower again with the high capacitor corner's larger C_B. The crossing with high passives and 1.65 V reads 0.207 Hz.
 
 **Transconductor, Gm flatness and cascode headroom at ff, 70 C, 1.65 V.** gm_flat reads 1.08% with low passives (0.61% with high ones), and gm_cascode_floor and gm_headroom read 1.73 and 1.68 U_t against 4. The output cascodes are native devices with their gates on the inputs, so at the top of the input range (vref + 0.4 V = 1.225 V) their sources sit above it, and the integrators' lowest level leaves them about 50 mV. At 1.95 V the same devices keep 6.6 U_t. The lower degeneration (345 um against 382 um) gives the pair's own compression more weight, which takes gm_flat over 1% at this crossing. This is finding T1 of the third review.
 
@@ -199,21 +197,21 @@ The range drops by 2.4%, where a unit current that ignored the resistor would ha
 
 ## Start-up
 
-The startup bench settles within 500 us at every crossing (474 us at ff_hot_1v65_rc_low) and now also checks the output against vref just before init opens (row startup_level, within 0.9 mV everywhere). That figure's time is the last time the output is more than 1 mV from its level at the end of the run, and the run stops at 500 us. `make crossings` therefore also runs sweeps/startup_window.sp, the same bench over 1 ms.
+The startup bench settles within 500 us at every crossing (472 us at ff_hot_1v65_rc_low) and now also checks the output against vref just before init opens (row startup_level, within 0.9 mV everywhere). That figure's time is the last time the output is more than 1 mV from its level at the end of the run, and the run stops at 500 us. `make crossings` therefore also runs sweeps/startup_window.sp, the same bench over 1 ms.
 
 | Corner | With init closed, at 199 us (mV) | At 500 us (mV) | At 1 ms (mV) | Settled within 1 mV of the level at 1 ms (us) |
 |---|---|---|---|---|
-| tt | -0.129 | +0.643 | +5.75 | 792 |
-| ss_cold | -0.870 | +5.60 | +6.10 | 264 |
-| ff_hot | -0.261 | +1.18 | +6.21 | 617 |
-| ss_cold_rc_low | -0.802 | +6.33 | +7.74 | 805 |
-| ff_hot_1v65_rc_low | -0.265 | +3.68 | +5.87 | 540 |
-| ff_hot_1v65_rc_high | -0.267 | +0.738 | +5.96 | 656 |
-| ff_hot_rc_high | -0.263 | +0.109 | +6.24 | 751 |
+| tt | -0.087 | +6.29 | +11.68 | 805 |
+| ss_cold | -0.900 | +5.15 | +6.98 | 821 |
+| ff_hot | -0.259 | +6.40 | +10.91 | 609 |
+| ss_cold_rc_low | -0.881 | +6.26 | +10.46 | 943 |
+| ff_hot_1v65_rc_low | -0.263 | +8.61 | +10.87 | 546 |
+| ff_hot_1v65_rc_high | -0.265 | +5.23 | +10.27 | 659 |
+| ff_hot_rc_high | -0.261 | +3.80 | +9.84 | 735 |
 
-**The first cut's element stuck at ss_cold.** In the earlier run of the day, with the element's x-side device at 4/1, the output sat 0.58 V (ss_cold) and 0.61 V (ss_cold_rc_low) below vref after the supply ramp, already while init was closed, and stayed there. While init is closed, the two PMOS of the element, gates at vss, are the only path between x and out. As the supply settled, x was still above vref and the OTA drove out down. Once out was low, the out-side device had only mid (about 0.6 V) against its gate, below its threshold at ss and 0 C, so the loop could not pull out back up. The resized element's out-side device is five times wider and keeps the loop closed at every corner above, and the startup bench's new row would catch a stuck start.
+**The first cut's element stuck at ss_cold.** In the earlier run of the day, with the element's x-side device at 4/1, the output sat 0.58 V (ss_cold) and 0.61 V (ss_cold_rc_low) below vref after the supply ramp, already while init was closed, and stayed there. While init is closed, the two PMOS of the element, gates at vss, are the only path between x and out. As the supply settled, x was still above vref and the OTA drove out down. Once out was low, the out-side device had only mid (about 0.6 V) against its gate, below its threshold at ss and 0 C, so the loop could not pull out back up. The element that followed kept the loop closed at every corner above: its x-side fingers are each 19.23/1, because while init is closed only the first finger joins x to mid, and the startup bench's row startup_level would catch a stuck start.
 
-**The output still moves after 500 us.** Between 500 us and 1 ms it rises by 0.5 to 6.1 mV and settles within 1 mV only after 540 to 805 us at most corners, past the startup row's 500 us. The startup bench cannot see this because its window ends at its limit.
+**The output still moves after 500 us.** Between 500 us and 1 ms it rises by 1.8 to 6.0 mV and settles within 1 mV only after 546 to 943 us, past the startup row's 500 us. The startup bench cannot see this because its window ends at its limit.
 
 ## Not run
 

@@ -25,27 +25,27 @@ A positive input lowers the preamplifier output, which raises the current sunk f
 
 ## Performance
 
-The table is spec/table.md of the CI run of 2026-12-21 at commit b81bea7 (`bash .ci/run` in a clean clone with an empty HOME, 8 cores, 23.5 minutes of wall time), copied unchanged. Every figure of the channel configuration comes from the schematics at the corners tt, ss_cold and ff_hot, so the rows marked (extracted) were simulated on the preamplifier's schematic there; the same three rows on the extracted core follow below. The model is not built. A row marked not measured or missed is listed with its reason in signoff/pending.
+The table is spec/table.md of the CI run of 2026-12-21 at commit 9e0aa79 (`bash .ci/run` in a clean clone with an empty HOME, 8 cores, 28.9 minutes of wall time), copied unchanged. That run failed only on a planted fault whose judging row was changed afterwards; the circuits are those of the final commit. The preamplifier is simulated from its extracted layout, and signoff words every row "on the schematic" while any other cell is a schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Preamplifier gain at 10 Hz (extracted) | at least 39, at most 41 | 39.857 | dB | ff_hot | 39.857 | 39.994 | met on the schematic |
-| Preamplifier high-pass corner (extracted) | at least 0.2, at most 1 | 0.24961 | Hz | ff_hot | 0.24961 | 0.55666 | met on the schematic |
-| Input-referred noise, 1 to 200 Hz, estimated from .noise (extracted) | at most 8 | 2.5984 | uVrms | ss_cold | 2.566 | 2.5984 | met on the schematic |
-| Input-referred supply rejection at 50 Hz | at least 60 | 81.145 | dB | ss_cold | 81.145 | 85.251 | met on the schematic |
+| Preamplifier gain at 10 Hz (extracted) | at least 39, at most 41 | 39.943 | dB | ff_hot | 39.943 | 39.973 | met on the schematic |
+| Preamplifier high-pass corner (extracted) | at least 0.2, at most 1 | 0.35809 | Hz | ss_cold | 0.35809 | 0.77375 | met on the schematic |
+| Input-referred noise, 1 to 200 Hz, estimated from .noise (extracted) | at most 8 | 2.6029 | uVrms | ss_cold | 2.566 | 2.6029 | met on the schematic |
+| Input-referred supply rejection at 50 Hz | at least 60 | 79.099 | dB | ss_cold | 79.099 | 81.747 | met on the schematic |
 | Trim range above zero, referred to the transconductor input | at least 20 | 26.802 | mV | ss_cold | 26.802 | 28.303 | met on the schematic |
 | Trim range below zero, referred to the transconductor input | at least 20 | 26.801 | mV | ss_cold | 26.801 | 28.303 | met on the schematic |
 | Residual offset after calibration, referred to the transconductor input (model, transistor mismatch) | at most 1 |  | mV |  |  |  | not measured |
-| Supply power | at most 30 | 17.469 | uW | tt | 17.469 | 17.469 | met on the schematic |
-| Offset before trim, referred to the transconductor input (transistor mismatch) | no limit | 1.9065 | mV | tt sample 1 | -14.434 | 15.887 | measured on the schematic (stretch) |
+| Supply power | at most 30 | 17.422 | uW | tt | 17.422 | 17.422 | met on the schematic |
+| Offset before trim, referred to the transconductor input (transistor mismatch) | no limit | 3.0844 | mV | tt sample 1 | -14.501 | 15.341 | measured on the schematic (stretch) |
 | Calibration time (model) | at most 10 |  | ms |  |  |  | not measured (stretch) |
 | Conversion nonlinearity over the 4 mV input range, share of full scale (model) | at most 0.25 |  | % |  |  |  | not measured (stretch) |
-| Preamplifier output swing about its quiescent level | at least 0.4 | 0.483 | V | ff_hot | 0.483 | 0.48541 | met on the schematic |
-| Preamplifier loop phase margin, amplifying | at least 60 | 96.293 | deg | ff_hot | 96.293 | 98.673 | met on the schematic |
-| Preamplifier loop phase margin, initialisation switch closed | at least 45 | 89.367 | deg | ss_cold | 89.367 | 99.603 | met on the schematic |
-| Settling of bias and preamplifier after the supply ramp | at most 500 | 425.73 | us | ff_hot | 244.28 | 425.73 | met on the schematic |
-| Conversion gain, count-difference rate per input microvolt, typical | at least 90, at most 150 | 96.605 | Hz/uV | tt | 96.605 | 96.605 | met on the schematic |
-| Conversion gain, count-difference rate per input microvolt | at least 60, at most 200 | 76.836 | Hz/uV | ss_cold | 76.836 | 119.36 | met on the schematic |
+| Preamplifier output swing about its quiescent level | at least 0.4 | 0.48152 | V | ff_hot | 0.48152 | 0.48581 | met on the schematic |
+| Preamplifier loop phase margin, amplifying | at least 60 | 95.24 | deg | ff_hot | 95.24 | 97.453 | met on the schematic |
+| Preamplifier loop phase margin, initialisation switch closed | at least 45 | 83.944 | deg | ss_cold | 83.944 | 99.136 | met on the schematic |
+| Settling of bias and preamplifier after the supply ramp | at most 500 | 455.85 | us | ff_hot | 262.55 | 455.85 | met on the schematic |
+| Conversion gain, count-difference rate per input microvolt, typical | at least 90, at most 150 | 92.118 | Hz/uV | tt | 92.118 | 92.118 | met on the schematic |
+| Conversion gain, count-difference rate per input microvolt | at least 60, at most 200 | 74.091 | Hz/uV | ss_cold | 74.091 | 113.46 | met on the schematic |
 | Model against transistors, count-difference rate over the input range, share of full scale | at most 3 |  | % |  |  |  | not measured |
 | Self-checking bench of the calibration logic around the model: failed cases | at most 0 |  |  |  |  |  | not measured |
 | Self-checking bench of the calibration logic: cases run | at least 8 |  |  |  |  |  | not measured |
@@ -53,12 +53,12 @@ The table is spec/table.md of the CI run of 2026-12-21 at commit b81bea7 (`bash 
 | Routing violations in the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack at the slow and fast Liberty corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at the slow and fast Liberty corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Pseudo-resistor current reaching x over out - x of -0.4 to +0.4 V, as a multiple of iptat/262144 | at most 20 | 3.5826 |  | tt | 3.0848 | 3.5826 | met on the schematic |
-| Output 10 ms after a 4 mV input step, worst polarity, against a linear decay at iptat/262144 into C_B, as a share of the output step | at most 10 | 0.58876 | % | tt | 0.47044 | 0.58876 | met on the schematic |
-| Output 10 ms after init opens against just before, with short released 16 us after init | at least -0.2, at most 0.2 | -0.1308 | mV | ss_cold | -0.1308 | 0.0858 | met on the schematic |
-| Largest forward bias of a diffusion in x's well over the element's +/-0.4 V sweep (about U_t or less) | at most 35 | 22.453 | mV | ss_cold | 6.4389 | 22.453 | met on the schematic |
-| Largest output excursion about vref after release, the electrode at +4 mV through calibration and at -4 mV 30 us after short opens | at most 0.45 | 0.39516 | V | tt | 0.39179 | 0.39516 | met on the schematic |
-| Preamplifier output against vref with init closed, just before init opens in the start-up bench; a start-up with the element off holds out hundreds of mV away | at least -5, at most 5 | -0.8695 | mV | ss_cold | -0.8695 | -0.1286 | met on the schematic |
+| Pseudo-resistor current reaching x over out - x of -0.4 to +0.4 V, as a multiple of iptat/262144 | at most 20 | 4.5406 |  | ff_hot | 3.0809 | 4.5406 | met on the schematic |
+| Output 10 ms after a 4 mV input step, worst polarity, against a linear decay at iptat/262144 into C_B, as a share of the output step | at most 10 | 0.64181 | % | ss_cold | 0.24622 | 0.64181 | met on the schematic |
+| Output 10 ms after init opens against just before, with short released 16 us after init | at least -0.2, at most 0.2 | -0.1618 | mV | ff_hot | -0.1618 | -0.0192 | met on the schematic |
+| Largest forward bias of a diffusion in x's well over the element's +/-0.4 V sweep (about U_t or less) | at most 35 | 25.001 | mV | ff_hot | 22.786 | 25.001 | met on the schematic |
+| Largest output excursion about vref after release, the electrode at +4 mV through calibration and at -4 mV 30 us after short opens | at most 0.45 | 0.39953 | V | ff_hot | 0.39309 | 0.39953 | met on the schematic |
+| Preamplifier output against vref with init closed, just before init opens in the start-up bench; a start-up with the element off holds out hundreds of mV away | at least -5, at most 5 | -0.9004 | mV | ss_cold | -0.9004 | -0.0869 | met on the schematic |
 | Trim range straddles zero: codes 0 and 63 null at opposite input polarities | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Trim bench bias nodes inside the rails (no false operating point of the poly resistors) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Transconductance within 1% of its value at zero over +/-0.4 V at the swept input, outputs at vdd and vdd - 0.32 V | at most 1 | 0.8818 | % | ff_hot | 0.35601 | 0.8818 | met on the schematic |
@@ -73,26 +73,26 @@ The table is spec/table.md of the CI run of 2026-12-21 at commit b81bea7 (`bash 
 | Converter bench thresholds and bias inside their ranges (no false operating point of the poly resistors) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Calibration logic in ngspice with pulse_p faster than pulse_n: kept trim code | at least 0, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Calibration logic in ngspice, short build: time from reset release to done | at least 150, at most 220 | 184.61 | us | tt | 184.61 | 184.61 | met on the schematic |
-| Two-path rate difference near zero input: worst deviation of codes 31 to 33 from the line through codes 27 and 37, share of one code step | at most 10 | 27.284 | % | tt | 27.284 | 27.284 | missed on the schematic |
+| Two-path rate difference near zero input: worst deviation of codes 31 to 33 from the line through codes 27 and 37, share of one code step | at most 10 | 136.91 | % | tt | 136.91 | 136.91 | missed on the schematic |
 | Trim code kept by the logic in the channel bench, with the transconductor's reference held 0.3 V low during calibration | at least 63, at most 63 | 63 |  | tt | 63 | 63 | met on the schematic |
-| Preamplifier output excursion about vref in the channel bench after done, electrode at 0, +4 and -4 mV | at most 0.45 | 0.38372 | V | ff_hot | 0.36359 | 0.38372 | met on the schematic |
-| Short-build calibration finished before the channel bench stops the clock and removes the injected offset | at most 78 | 74.602 | us | ss_cold | 71.352 | 74.602 | met on the schematic |
-| Channel core in calibration: rate difference (pulse_p minus pulse_n) at trim code 48 less that at code 15 | at least 15, at most 60 | 24.522 | kHz | ss_cold | 24.522 | 37.573 | met on the schematic |
+| Preamplifier output excursion about vref in the channel bench after done, electrode at 0, +4 and -4 mV | at most 0.45 | 0.36704 | V | ff_hot | 0.346 | 0.36704 | met on the schematic |
+| Short-build calibration finished before the channel bench stops the clock and removes the injected offset | at most 78 | 74.602 | us | ss_cold | 71.353 | 74.602 | met on the schematic |
+| Channel core in calibration: rate difference (pulse_p minus pulse_n) at trim code 48 less that at code 15 | at least 15, at most 60 | 24.037 | kHz | ss_cold | 24.037 | 38.871 | met on the schematic |
 | Widest code-to-code step of the trim DAC under mismatch, outputs held at vdd - 0.125 V, referred to the transconductor input; the residual after calibration is half the widest step plus the counting error, so 1.2 mV leaves the 1 mV residual its margin | at most 1.2 | 1.0753 | mV | tt sample 17 | 0.81957 | 1.0753 | met on the schematic |
 | Narrowest code-to-code step of the trim DAC under mismatch, referred to the transconductor input; a negative step is a non-monotonic code, where the search can settle on the wrong side | at least 0 | 0.51003 | mV | ss_cold sample 10 | 0.51003 | 0.94152 | met on the schematic |
-| Preamplifier output in use (init and short open) less that with init closed, from two operating points under mismatch; calibration trims the second, so they must agree as closely as the release step of init_step | at least -0.2, at most 0.2 | -3.7629 | mV | ff_hot sample 6 | -3.7629 | 2.8721 | missed on the schematic |
+| Preamplifier output in use (init and short open) less that with init closed, from two operating points under mismatch; calibration trims the second, so they must agree as closely as the release step of init_step | at least -0.2, at most 0.2 | 0.73853 | mV | ff_hot sample 9 | -0.73482 | 0.73853 | missed on the schematic |
 
 The drawn preamplifier core has its own configuration, signoff/lade_preamp.toml. Its rows run the core alone, fed from bench currents and loaded by a capacitor in place of the transconductor, on the netlist extracted from the layout (same CI run):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain at 10 Hz of the extracted preamplifier core | at least 39, at most 41 | 39.903 | dB | ss_cold | 39.903 | 39.961 | met |
-| High-pass corner of the extracted preamplifier core | at least 0.2, at most 1 | 0.95769 | Hz | ff_hot | 0.30989 | 0.95769 | met |
-| Input-referred noise of the extracted core, 1 to 200 Hz, estimated from .noise | at most 8 | 2.5688 | uVrms | ss_cold | 2.483 | 2.5688 | met |
+| Gain at 10 Hz of the extracted preamplifier core | at least 39, at most 41 | 39.951 | dB | ss_cold | 39.951 | 40.022 | met |
+| High-pass corner of the extracted preamplifier core | at least 0.2, at most 1 | 0.35812 | Hz | ss_cold | 0.35812 | 0.78124 | met |
+| Input-referred noise of the extracted core, 1 to 200 Hz, estimated from .noise | at most 8 | 2.5307 | uVrms | ss_cold | 2.483 | 2.5307 | met |
 
 ![Preamplifier gain at tt](plots/preamp_ac.png)
 
-The plot is drawn by scripts/plot_datasheet.py (`make plots`) from the data that the preamp_ac bench wrote at tt in the CI run named above. It shows the closed-loop response from in to out, 39.99 dB in band with the high-pass corner at 0.56 Hz.
+The plot is drawn by scripts/plot_datasheet.py (`make plots`) from the data that the preamp_ac bench wrote at tt in the CI run named above. It shows the closed-loop response from in to out, 39.97 dB in band with the high-pass corner at 0.54 Hz.
 
 ## Conversion gain
 
@@ -100,9 +100,9 @@ The conversion gain is measured by the channel bench with every block as transis
 
 | Corner | Gain (Hz/uV) | Rate difference at +4 mV (kHz) | at -4 mV (kHz) | at 0 mV (kHz) | Code kept | done (us) |
 |---|---|---|---|---|---|---|
-| tt | 96.6 | 415.7 | -357.1 | 12.7 | 63 | 72.9 |
-| ss_cold | 76.8 | 325.8 | -288.9 | 14.6 | 63 | 74.6 |
-| ff_hot | 119.4 | 515.8 | -439.1 | 7.9 | 63 | 71.4 |
+| tt | 92.1 | 407.8 | -329.1 | 15.9 | 63 | 72.9 |
+| ss_cold | 74.1 | 321.4 | -271.3 | 15.8 | 63 | 74.6 |
+| ff_hot | 113.5 | 499.8 | -407.9 | 7.4 | 63 | 71.4 |
 
 These figures come from the CI run named above. The rate difference is asymmetric about zero because code 63 leaves an offset at the transconductor input. The preamplifier's closed loop settles with a time constant of about 7 us, so each 30 us level is about four time constants and the output at its end is 1 to 4% short of settled, and the gain reads low by about that much. The converter's dead time (128 to 140 ns) lowers the gain by about 6% against the plan's first figure, and the transconductor's Gm of 0.75 uS at tt (degeneration of 2.54 MOhm) was chosen to keep the typical gain near 95 Hz/uV.
 
@@ -117,54 +117,54 @@ The offset bench runs the blocks under mismatch, 20 samples at each corner, and 
 ### tt (20 samples)
 | Figure | Mean | Sigma | Worst | Unit |
 |---|---|---|---|---|
-| untrimmed_mv | -1.35 | 7.44 | 13.52 | mV |
-| ota_mv | -0.01 | 0.40 | -0.63 | mV |
+| untrimmed_mv | -1.40 | 7.45 | 13.01 | mV |
+| ota_mv | -0.05 | 0.52 | 1.05 | mV |
 | gm_mv | -0.46 | 1.42 | 2.65 | mV |
 | paths_mv | -0.45 | 7.11 | -13.70 | mV |
 | dac32_mv | -0.43 | 0.06 | -0.54 | mV |
-| init_diff_mv | -0.01 | 0.10 | -0.16 | mV |
+| init_diff_mv | 0.00 | 0.01 | 0.01 | mV |
 | dac_step_worst_mv | 0.94 | 0.06 | 1.08 | mV |
 | dac_step_min_mv | 0.78 | 0.08 | 0.56 | mV |
 
 ### ss_cold (20 samples)
 | Figure | Mean | Sigma | Worst | Unit |
 |---|---|---|---|---|
-| untrimmed_mv | -1.87 | 8.87 | 15.89 | mV |
-| ota_mv | 0.01 | 0.41 | -0.64 | mV |
+| untrimmed_mv | -1.91 | 8.89 | 15.34 | mV |
+| ota_mv | -0.03 | 0.55 | 1.10 | mV |
 | gm_mv | -0.56 | 1.76 | 3.30 | mV |
 | paths_mv | -0.91 | 8.49 | -15.55 | mV |
 | dac32_mv | -0.42 | 0.06 | -0.53 | mV |
-| init_diff_mv | -0.01 | 0.11 | -0.19 | mV |
+| init_diff_mv | 0.02 | 0.01 | 0.05 | mV |
 | dac_step_worst_mv | 0.91 | 0.06 | 1.06 | mV |
 | dac_step_min_mv | 0.75 | 0.08 | 0.51 | mV |
 
 ### ff_hot (20 samples)
 | Figure | Mean | Sigma | Worst | Unit |
 |---|---|---|---|---|
-| untrimmed_mv | -1.18 | 6.37 | -11.47 | mV |
-| ota_mv | -0.12 | 0.39 | -0.71 | mV |
+| untrimmed_mv | -1.23 | 6.39 | -11.94 | mV |
+| ota_mv | -0.16 | 0.50 | -0.92 | mV |
 | gm_mv | -0.37 | 1.08 | 1.96 | mV |
 | paths_mv | -0.26 | 6.17 | -12.41 | mV |
 | dac32_mv | -0.44 | 0.05 | -0.53 | mV |
-| init_diff_mv | -0.58 | 2.09 | -3.76 | mV |
+| init_diff_mv | -0.10 | 0.38 | 0.74 | mV |
 | dac_step_worst_mv | 0.94 | 0.05 | 1.07 | mV |
 | dac_step_min_mv | 0.81 | 0.07 | 0.60 | mV |
 
-The converter paths carry most of the spread, because each comparator's threshold varies by about 1.4 mV (sigma) against the 0.25 V swing. Three sigma of the untrimmed offset is 22, 27 and 19 mV at tt, ss_cold and ff_hot, inside the trim range except at ss_cold, where it reaches it. init_diff is the output in use less the output during calibration. At ff_hot it is several times the OTA's offset, because the larger junctions of the drawn element's x and mid diffusions conduct several times the element's 3 pS at 70 C, so calibration with init closed does not trim the offset in use there. The residual after calibration needs the model and is not given yet.
+The converter paths carry most of the spread, because each comparator's threshold varies by about 1.4 mV (sigma) against the 0.25 V swing. Three sigma of the untrimmed offset is 22, 27 and 19 mV at tt, ss_cold and ff_hot, inside the trim range except at ss_cold, where it reaches it. init_diff is the output in use less the output during calibration. At tt and ss_cold it stays within 0.05 mV, and at ff_hot it reaches 0.74 mV, because the ends of x's strips in the vref well conduct a share of the element's few pS at 70 C, so calibration with init closed does not fully trim the offset in use there. The residual after calibration needs the model and is not given yet.
 
 ## Overload recovery
 
-An electrode step far beyond 4 mV drives the OTA to a rail and knocks x away from vref, and x returns only at the element's femtoamp current. `make overload` puts a 20 mV, 100 ms pulse of each sign on the electrode after calibration at each corner (2026-12-21). After a positive pulse the output is back within ±0.4 V of vref in under 7 us and within 1 mV after 1.0 to 2.8 s. After a negative pulse it starts 0.60 to 0.72 V below its rest level, stays outside ±0.4 V for 0.7 s at ff_hot, 3.1 s at tt and 4.7 s at ss_cold, and is within 1 mV after 4.2 to 9.5 s. The channel has no overload mode, so a host should treat samples during such a recovery as invalid.
+An electrode step far beyond 4 mV drives the OTA to a rail and knocks x away from vref, and x returns only at the element's femtoamp current. `make overload` puts a 20 mV, 100 ms pulse of each sign on the electrode after calibration at each corner (2026-12-21, commit 9e0aa79). After a positive pulse the output is back within ±0.4 V of vref in under 8 us and within 1 mV after 0.9 to 1.7 s. After a negative pulse it starts 0.66 to 0.77 V below its rest level, stays outside ±0.4 V for 2.2 s at ff_hot, 3.5 s at tt and 5.3 s at ss_cold, and is within 1 mV after 4.3 s at ff_hot and 6.8 s at tt; at ss_cold it is still 4.5 mV away after 10 s. The channel has no overload mode, so a host should treat samples during such a recovery as invalid.
 
 ## Corner crossings
 
-`make crossings` runs each block's shortest bench at corners that CI does not run: ss at 0 C and 1.65 V with low passives, ff at 70 C and 1.65 V with low and with high passives, and ff at 70 C and 1.95 V with high passives, plus the trim bench with every res_xhigh_po at 0.90 of its resistance at ff_hot. In the run of 2026-12-21 the preamplifier's high-pass corner reads 0.196 Hz at ff with high passives and 1.95 V (limit 0.2), the transconductor's Gm flatness 1.08% and its output cascode 1.7 U_t at ff, 70 C and 1.65 V, and the converter's rate 0.766 MHz at ff with high passives and 1.95 V (limit 0.8). The trim range and the bias meet their rows at every crossing.
+`make crossings` runs each block's shortest bench at corners that CI does not run: ss at 0 C and 1.65 V with low passives, ff at 70 C and 1.65 V with low and with high passives, and ff at 70 C and 1.95 V with high passives, plus the trim bench with every res_xhigh_po at 0.90 of its resistance at ff_hot. In the run of 2026-12-21 at commit 9e0aa79 the preamplifier meets its rows at every crossing (high-pass corner 0.615 Hz at ff with high passives and 1.95 V). The transconductor's Gm flatness reads 1.08% and its output cascode 1.7 U_t at ff, 70 C and 1.65 V, and the converter's rate 0.766 MHz at ff with high passives and 1.95 V (limit 0.8). The trim range and the bias meet their rows at every crossing.
 
 ## Layout
 
 ![Preamplifier core layout](plots/lade_preamp_layout.png)
 
-The preamplifier core (OTA, pseudo-resistor with its replicas and level shifts, init and short switches, and an 11 by 11 array of 1 pF MIM units with C_B at the centre) is drawn by layout/lade_preamp.py and measures 1074 um by 316 um. It passes Magic's full rules and the kit's KLayout deck, and LVS matches its schematic. The kit forbids bent gates (poly.11), so each device of the pseudo-resistor is two straight fingers with its charge dummy between them: x is a contacted strip between the first finger and the dummy, and it touches trench only at its two ends. The plot is drawn by layout/plot_layout.py from the GDS.
+The preamplifier core (OTA, pseudo-resistor with its replicas and level shifts, init and short switches, and an 11 by 11 array of 1 pF MIM units with C_B at the centre) is drawn by layout/lade_preamp.py and measures 1001 um by 338 um. It passes Magic's full rules and the kit's KLayout deck, and LVS matches its schematic. The kit forbids bent gates (poly.11), so each device of the pseudo-resistor is two straight fingers with its charge dummy between them. x is a contacted strip between the first finger and the dummy and touches trench only at its two ends. On the x side the outer strips (mid) face off gates on vdd with vref strips beyond them, so that mid does not leak to vref along trench. The plot is drawn by layout/plot_layout.py from the GDS.
 
 ## What the simulations do not contain
 

@@ -23,51 +23,51 @@ The same decks give the DAC's code steps and the init difference:
 | dac_step_worst_mv, dac_step_min_mv | Widest and narrowest of the 63 code-to-code steps of the DAC's differential current, over Gm. A step is positive when the higher code sinks more from path a, so a non-monotonic step is negative. |
 | init_diff_mv | Preamplifier output with init and short open (in use) less that with both closed (calibration), two .op runs with gmin = 1e-15 and reltol = 1e-5. x has the junction of the drawn enclosed gate. |
 
-With init open, x and mid hang on femtoamps, and at a few samples (ss_cold sample 1 among the 60 of CI) no gmin or source stepping finds the operating point at the configuration's 1e-15 S. The bench then runs that deck again with gmin at 1e-14 S, about 0.5% of the element's conductance, and says so in the command's log; an operating point that still fails its stepping voids the run. Both states start from a nodeset near vref.
+With init open, x and mid hang on femtoamps, and at a few samples (ss_cold sample 1 among the 60 of the CI run at b81bea7) no gmin or source stepping found the operating point at the configuration's 1e-15 S. The deck converges node voltages to 1 uV; at 10 nV, ss_cold sample 6 of the drawn core found no open operating point at either gmin. The bench then runs that deck again with gmin at 1e-14 S, about 0.5% of the element's conductance, and says so in the command's log; an operating point that still fails its stepping voids the run. Both states start from a nodeset near vref.
 
 A failed simulation makes the command exit non-zero: each analysis must leave its own plot, each log is searched for simulator errors, a path must give at least three whole periods in each segment with its periods within 3% of each other, and the bias ports (b_gm and b_dac between 0.2 and 0.8 V, b_ota the same in both preamplifier states) and Gm (0.3 to 1.5 uS) must sit in their ranges.
 
 ## Results
 
-The samples of the CI run of 2026-12-21 at commit b81bea7 (`bash .ci/run`, seeds 1 to 20 at each corner, schematics). The trim range is at least 26.8 mV each way at every corner in the same run (trim_up and trim_down). The worst value is the one farthest from zero, and for the code steps the widest and the narrowest. ss_cold sample 1 needed the second run of the preamplifier deck at 1e-14 S.
+The samples of the CI run of 2026-12-21 at commit 9e0aa79 (`bash .ci/run`, seeds 1 to 20 at each corner, the preamplifier extracted from its layout, the other blocks as schematics). The trim range is at least 26.8 mV each way at every corner in the same run (trim_up and trim_down). The worst value is the one farthest from zero, and for the code steps the widest and the narrowest. No sample needed the second run of the preamplifier deck at 1e-14 S.
 
 ### tt
 | Figure | Mean | Sigma | Worst | Unit |
 |---|---|---|---|---|
-| untrimmed_mv | -1.35 | 7.44 | 13.52 | mV |
-| ota_mv | -0.01 | 0.40 | -0.63 | mV |
+| untrimmed_mv | -1.40 | 7.45 | 13.01 | mV |
+| ota_mv | -0.05 | 0.52 | 1.05 | mV |
 | gm_mv | -0.46 | 1.42 | 2.65 | mV |
 | paths_mv | -0.45 | 7.11 | -13.70 | mV |
 | dac32_mv | -0.43 | 0.06 | -0.54 | mV |
-| init_diff_mv | -0.01 | 0.10 | -0.16 | mV |
+| init_diff_mv | 0.00 | 0.01 | 0.01 | mV |
 | dac_step_worst_mv | 0.94 | 0.06 | 1.08 | mV |
 | dac_step_min_mv | 0.78 | 0.08 | 0.56 | mV |
 
 ### ss_cold
 | Figure | Mean | Sigma | Worst | Unit |
 |---|---|---|---|---|
-| untrimmed_mv | -1.87 | 8.87 | 15.89 | mV |
-| ota_mv | 0.01 | 0.41 | -0.64 | mV |
+| untrimmed_mv | -1.91 | 8.89 | 15.34 | mV |
+| ota_mv | -0.03 | 0.55 | 1.10 | mV |
 | gm_mv | -0.56 | 1.76 | 3.30 | mV |
 | paths_mv | -0.91 | 8.49 | -15.55 | mV |
 | dac32_mv | -0.42 | 0.06 | -0.53 | mV |
-| init_diff_mv | -0.01 | 0.11 | -0.19 | mV |
+| init_diff_mv | 0.02 | 0.01 | 0.05 | mV |
 | dac_step_worst_mv | 0.91 | 0.06 | 1.06 | mV |
 | dac_step_min_mv | 0.75 | 0.08 | 0.51 | mV |
 
 ### ff_hot
 | Figure | Mean | Sigma | Worst | Unit |
 |---|---|---|---|---|
-| untrimmed_mv | -1.18 | 6.37 | -11.47 | mV |
-| ota_mv | -0.12 | 0.39 | -0.71 | mV |
+| untrimmed_mv | -1.23 | 6.39 | -11.94 | mV |
+| ota_mv | -0.16 | 0.50 | -0.92 | mV |
 | gm_mv | -0.37 | 1.08 | 1.96 | mV |
 | paths_mv | -0.26 | 6.17 | -12.41 | mV |
 | dac32_mv | -0.44 | 0.05 | -0.53 | mV |
-| init_diff_mv | -0.58 | 2.09 | -3.76 | mV |
+| init_diff_mv | -0.10 | 0.38 | 0.74 | mV |
 | dac_step_worst_mv | 0.94 | 0.05 | 1.07 | mV |
 | dac_step_min_mv | 0.81 | 0.07 | 0.60 | mV |
 
-The converter paths carry most of the spread: about 0.9% of rate (sigma) between the two paths, which is 6 to 8.5 mV at the transconductor input. Three sigma of untrimmed_mv is 22 mV at tt, 27 mV at ss_cold and 19 mV at ff_hot, so at ss_cold it reaches the trim range. init_diff is met at tt and ss_cold and missed at ff_hot, where it is about five times the OTA's offset (failure note on the preamplifier's init difference).
+The converter paths carry most of the spread: about 0.9% of rate (sigma) between the two paths, which is 6 to 8.5 mV at the transconductor input. Three sigma of untrimmed_mv is 22 mV at tt, 27 mV at ss_cold and 19 mV at ff_hot, so at ss_cold it reaches the trim range. init_diff is met at tt and ss_cold and missed at ff_hot, where it reaches 0.74 mV, a share of the OTA's offset that the junction at x's strip ends sets (failure note on the preamplifier's init difference).
 
 ## Run time
 

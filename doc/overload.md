@@ -23,22 +23,22 @@ The bench has no rows. It runs from sweeps/overload.toml, which includes the CI 
 
 ## Results
 
-`make overload` on 2026-12-21, schematics at the three CI corners, after the element was resized to the rings that the layout draws:
+`make overload` on 2026-12-21 at commit 9e0aa79, at the three CI corners, with the preamplifier extracted from its layout (two straight fingers per element device, off gates along mid) and the other blocks as schematics:
 
 | Corner | Pulse | x step (mV) | x drift in the pulse (mV) | Output 1 ms after, from rest (V) | Back within +/-0.4 V (ms) | Back within 1 mV (ms) | Distance at the end (mV) | Slope at the end (mV/s) | CPU s |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | +20 mV | 12.5 | -0.281 | +0.030 | 0.004589 | 1015 | -0.149 | +0.00356 | 71 |
-| tt | -20 mV | 11.8 | +8.72 | -0.718 | 3082 | 6309 | -0.147 | +0.00311 | 71 |
-| ss_cold | +20 mV | 13.1 | -0.191 | +0.020 | 0.006302 | 1545 | +0.399 | +0.000819 | 64 |
-| ss_cold | -20 mV | 12.3 | +8.63 | -0.658 | 4654 | 9482 | -0.000991 | +1.1 | 64 |
-| ff_hot | +20 mV | 11.9 | -0.42 | +0.046 | 0.004031 | 2803 | +0.0324 | -0.00193 | 82 |
-| ff_hot | -20 mV | 11.6 | +5.53 | -0.602 | 729.3 | 4184 | +0.0261 | +0.00514 | 82 |
+| tt | +20 mV | 12.7 | -0.255 | +0.028 | 0.005521 | 1078 | -0.0886 | -0.000573 | 89 |
+| tt | -20 mV | 12 | +8.91 | -0.721 | 3454 | 6849 | -0.108 | -0.00253 | 89 |
+| ss_cold | +20 mV | 13.2 | -0.168 | +0.017 | 0.007104 | 1680 | +0.453 | +0.0084 | 101 |
+| ss_cold | -20 mV | 12.3 | +8.86 | -0.662 | 5343 | not within 10 s | -4.45 | +12.4 | 101 |
+| ff_hot | +20 mV | 12.3 | -0.416 | +0.046 | 0.005001 | 884.4 | +0.0269 | -0.00926 | 94 |
+| ff_hot | -20 mV | 11.9 | +8.84 | -0.771 | 2162 | 4280 | +0.0268 | +0.00835 | 94 |
 
-The CPU time is that of the whole run at the corner, both pulses together. An earlier run of the same day, with the first cut's 4/1 element, gave the same picture with shorter times for the negative pulse (1.9 s at tt, 2.5 s at ss_cold and 0.8 s at ff_hot within ±0.4 V).
+The CPU time is that of the whole run at the corner, both pulses together. Earlier runs of the same day gave the same picture with shorter times for the negative pulse: 1.9 s at tt, 2.5 s at ss_cold and 0.8 s at ff_hot within ±0.4 V with the first cut's 4/1 element, and 3.1, 4.7 and 0.7 s with the gate rings on the schematic. At ff_hot the rings' trench along mid leaked to vref and sped the return.
 
-A positive pulse costs little. The output is back inside ±0.4 V within 7 µs of the pulse's end and within 1 mV after 1.0 to 2.8 s, the time the high-pass needs to remove an error of 20 to 46 mV.
+A positive pulse costs little. The output is back inside ±0.4 V within 8 µs of the pulse's end and within 1 mV after 0.9 to 1.7 s, the time the high-pass needs to remove an error of 17 to 46 mV.
 
-A negative pulse blinds the channel. The output starts 0.60 to 0.72 V below its rest level, and it stays outside ±0.4 V for 0.7 s at ff_hot, 3.1 s at tt and 4.7 s at ss_cold. It is within 1 mV after 4.2, 6.3 and 9.5 s.
+A negative pulse blinds the channel. The output starts 0.66 to 0.77 V below its rest level, and it stays outside ±0.4 V for 2.2 s at ff_hot, 3.5 s at tt and 5.3 s at ss_cold. It is within 1 mV after 4.3 s at ff_hot and 6.8 s at tt, and at ss_cold it is still 4.5 mV away at the end of the 10 s run.
 
 ## Why the two signs differ
 
