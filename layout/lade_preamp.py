@@ -130,10 +130,7 @@ def mos(layout, name, kind, w, l, nf, d, g, s, b, lvt=False):
         x = SD + i * (l + SD)
         tile.rect("poly", x, -0.48, x + l, wf + 0.13)
     tile.rect("poly", -0.75, -0.48, SD + (nf - 1) * (l + SD) + l, -0.15)
-    tile.rect("licon", -0.6, -0.4, -0.43, -0.23)
-    tile.rect("npc", -0.7, -0.5, -0.33, -0.13)
-    tile.rect("li", -0.68, -0.48, -0.35, -0.15)
-    mcon_pin(tile, g, -0.515, -0.315)
+    poly_contact(tile, g, -0.515, -0.315)
 
     # source and drain strips
     top = wf + 0.3
@@ -196,8 +193,9 @@ def element(layout, name, width, dummy_l, inner, outer, gate, dummy_gate, well, 
     segments = []
     x = 0.0
     for kind in kinds:
-        segments.append((kind, x, snap(x + widths[kind])))
-        x = snap(x + widths[kind])
+        right = snap(x + widths[kind])
+        segments.append((kind, x, right))
+        x = right
     length = x
     top = width
 
@@ -212,10 +210,7 @@ def element(layout, name, width, dummy_l, inner, outer, gate, dummy_gate, well, 
     for left, right in fingers:
         tile.rect("poly", left, -0.98, right, top + 0.13)
     tile.rect("poly", -0.75, -0.98, fingers[-1][1], -0.65)
-    tile.rect("licon", -0.6, -0.9, -0.43, -0.73)
-    tile.rect("npc", -0.7, -1.0, -0.33, -0.63)
-    tile.rect("li", -0.68, -0.98, -0.35, -0.65)
-    mcon_pin(tile, gate, -0.515, -0.815)
+    poly_contact(tile, gate, -0.515, -0.815)
 
     # dummy gate, contacted above the second finger, its pin halfway between
     # the inner pin and the right outer pin so that their vias keep apart
