@@ -14,7 +14,7 @@ LADE amplifies an AC-coupled electrode signal of up to ±4 mV by 100, converts i
 | iref | input | 500 nA into the pin | reference current of the mirror tree |
 | iptat | input | 20 nA at 300.15 K into the pin, proportional to absolute temperature | bias of the pseudo-resistor's replica |
 | clk, rst_n | input | CMOS, 4 MHz | clock and reset of the calibration logic |
-| pulse_p, pulse_n | output | CMOS, one short pulse per firing | about 0.80 MHz each at zero input and trim code 32 (power bench at tt, CI run of 2026-12-21) |
+| pulse_p, pulse_n | output | CMOS, one short pulse per firing | about 0.80 MHz each at zero input and trim code 32 (power bench at tt, CI run of 2026-12-21 at commit 9e0aa79, preamplifier extracted) |
 | done | output | CMOS | calibration finished |
 
 ## Operation
@@ -96,7 +96,7 @@ The plot is drawn by scripts/plot_datasheet.py (`make plots`) from the data that
 
 ## Conversion gain
 
-The conversion gain is measured by the channel bench with every block as transistors and the calibration logic running in Icarus. The logic runs a short build (2 us settle, 5 us windows, 8 us between the release of init, of short and done), and during calibration the bench holds the transconductor's reference 0.3 V below vref, far outside the trim range, so the search must walk the code 32, 48, 56, 60, 62, 63. The offset is removed once done has risen. The electrode then rests at 0 mV for 11 us, steps to +4 mV for 30 us and to -4 mV for 30 us, and each path's rate comes from its whole pulse periods in the last 8 us of each level. The gain is the rate difference at +4 mV less that at -4 mV, divided by 8 mV.
+The conversion gain is measured by the channel bench with every block as transistors (the preamplifier extracted from its layout, the other blocks as schematics) and the calibration logic running in Icarus. The logic runs a short build (2 us settle, 5 us windows, 8 us between the release of init, of short and done), and during calibration the bench holds the transconductor's reference 0.3 V below vref, far outside the trim range, so the search must walk the code 32, 48, 56, 60, 62, 63. The offset is removed once done has risen. The electrode then rests at 0 mV for 11 us, steps to +4 mV for 30 us and to -4 mV for 30 us, and each path's rate comes from its whole pulse periods in the last 8 us of each level. The gain is the rate difference at +4 mV less that at -4 mV, divided by 8 mV.
 
 | Corner | Gain (Hz/uV) | Rate difference at +4 mV (kHz) | at -4 mV (kHz) | at 0 mV (kHz) | Code kept | done (us) |
 |---|---|---|---|---|---|---|
@@ -112,7 +112,7 @@ The plot is drawn by the same script from the trajectory that the channel bench 
 
 ## Offset before trim
 
-The offset bench runs the blocks under mismatch, 20 samples at each corner, and refers every part to the transconductor input: the OTA with init closed, the transconductor's pair and tails, the two converter paths' rate difference at equal sink currents (dead time included) and the DAC at code 32. The trim range is at least 26.8 mV each way at every corner (trim_up and trim_down above). The figures below are the samples of the CI run named above; a positive offset acts like the preamplifier output above vref.
+The offset bench runs the blocks under mismatch, 20 samples at each corner, and refers every part to the transconductor input: the OTA with init closed, the transconductor's pair and tails, the two converter paths' rate difference at equal sink currents (dead time included) and the DAC at code 32. The trim range is at least 26.8 mV each way at every corner (trim_up and trim_down above). The figures below are the samples of the CI run named above, with the preamplifier extracted from its layout and the other blocks as schematics; a positive offset acts like the preamplifier output above vref.
 
 ### tt (20 samples)
 | Figure | Mean | Sigma | Worst | Unit |
@@ -154,11 +154,11 @@ The converter paths carry most of the spread, because each comparator's threshol
 
 ## Overload recovery
 
-An electrode step far beyond 4 mV drives the OTA to a rail and knocks x away from vref, and x returns only at the element's femtoamp current. `make overload` puts a 20 mV, 100 ms pulse of each sign on the electrode after calibration at each corner (2026-12-21, commit 9e0aa79). After a positive pulse the output is back within ±0.4 V of vref in under 8 us and within 1 mV after 0.9 to 1.7 s. After a negative pulse it starts 0.66 to 0.77 V below its rest level, stays outside ±0.4 V for 2.2 s at ff_hot, 3.5 s at tt and 5.3 s at ss_cold, and is within 1 mV after 4.3 s at ff_hot and 6.8 s at tt; at ss_cold it is still 4.5 mV away after 10 s. The channel has no overload mode, so a host should treat samples during such a recovery as invalid.
+An electrode step far beyond 4 mV drives the OTA to a rail and knocks x away from vref, and x returns only at the element's femtoamp current. `make overload` puts a 20 mV, 100 ms pulse of each sign on the electrode after calibration at each corner (2026-12-21, commit 9e0aa79, preamplifier extracted). After a positive pulse the output is back within ±0.4 V of vref in under 8 us and within 1 mV after 0.9 to 1.7 s. After a negative pulse it starts 0.66 to 0.77 V below its rest level, stays outside ±0.4 V for 2.2 s at ff_hot, 3.5 s at tt and 5.3 s at ss_cold, and is within 1 mV after 4.3 s at ff_hot and 6.8 s at tt; at ss_cold it is still 4.5 mV away after 10 s. The channel has no overload mode, so a host should treat samples during such a recovery as invalid.
 
 ## Corner crossings
 
-`make crossings` runs each block's shortest bench at corners that CI does not run: ss at 0 C and 1.65 V with low passives, ff at 70 C and 1.65 V with low and with high passives, and ff at 70 C and 1.95 V with high passives, plus the trim bench with every res_xhigh_po at 0.90 of its resistance at ff_hot. In the run of 2026-12-21 at commit 9e0aa79 the preamplifier meets its rows at every crossing (high-pass corner 0.615 Hz at ff with high passives and 1.95 V). The transconductor's Gm flatness reads 1.08% and its output cascode 1.7 U_t at ff, 70 C and 1.65 V, and the converter's rate 0.766 MHz at ff with high passives and 1.95 V (limit 0.8). The trim range and the bias meet their rows at every crossing.
+`make crossings` runs each block's shortest bench at corners that CI does not run: ss at 0 C and 1.65 V with low passives, ff at 70 C and 1.65 V with low and with high passives, and ff at 70 C and 1.95 V with high passives, plus the trim bench with every res_xhigh_po at 0.90 of its resistance at ff_hot. In the run of 2026-12-21 at commit 9e0aa79 (preamplifier extracted, other blocks as schematics) the preamplifier meets its rows at every crossing (high-pass corner 0.615 Hz at ff with high passives and 1.95 V). The transconductor's Gm flatness reads 1.08% and its output cascode 1.7 U_t at ff, 70 C and 1.65 V, and the converter's rate 0.766 MHz at ff with high passives and 1.95 V (limit 0.8). The trim range and the bias meet their rows at every crossing.
 
 ## Layout
 

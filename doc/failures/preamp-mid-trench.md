@@ -14,3 +14,7 @@ At 70 C the sidewall of a p+ strip in the kit's model conducts about 1.8 pS per 
 ## Fix
 
 Each of these strips now lies between its finger and an off gate on vdd (19.23/0.5), with a vref strip beyond, so mid touches trench only at its two ends. With the shunt gone, the element's replicas went back from 77/1 and 38.5/1 to 110/1 and 55/1 to keep the high-pass corner under 1 Hz at ff_hot.
+
+## Floating strips beyond the off gates
+
+The first version left the strips beyond the off gates uncontacted. On the extracted core at ss_cold, the release bench's operating point then failed gmin and source stepping, and ngspice's transient start settled with the output 138 mV below vref while init was still closed, so init_step read -546 mV (init_release, 2026-12-21). The floating strips were held only by an off device and a junction at 0 C. Tied to vref, as the review had drawn them, the same bench reads -0.01 mV at ss_cold.
