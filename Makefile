@@ -10,7 +10,7 @@ include mk/logic.mk
 
 all: build
 
-build: cosim layout
+build: cosim model-builds layout
 
 # Channel bench at tt, with the logic acting
 channel: build

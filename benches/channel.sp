@@ -58,7 +58,7 @@ crst rst_n 0 5f
 xchan in vref vrgm iref iptat clk rst_n pulse_p pulse_n done vdd vss vssa vssb lade_chan
 
 * distinct start levels, so the .op's balanced state is left at once
-.ic v(xchan.xcore.ia)={vdd-0.02} v(xchan.xcore.ib)={vdd-0.2}
+.ic v(xchan.xcore.xback.ia)={vdd-0.02} v(xchan.xcore.xback.ib)={vdd-0.2}
 .option method=gear
 
 * KLU solves this netlist about a fifth faster than the default solver.

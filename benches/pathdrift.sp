@@ -51,7 +51,7 @@ cpp pulse_p 0 5f
 cpn pulse_n 0 5f
 
 * distinct start levels, so the .op's balanced state is left at once
-.ic v(xchan.ia)={vdd-0.02} v(xchan.ib)={vdd-0.2}
+.ic v(xchan.xback.ia)={vdd-0.02} v(xchan.xback.ib)={vdd-0.2}
 .option method=gear
 
 * KLU solves this netlist about a fifth faster than the default solver.

@@ -56,7 +56,7 @@ cpp pulse_p 0 5f
 cpn pulse_n 0 5f
 
 * distinct start levels, so the .op's balanced state is left at once
-.ic v(xcore.ia)={vdd-0.02} v(xcore.ib)={vdd-0.2}
+.ic v(xcore.xback.ia)={vdd-0.02} v(xcore.xback.ib)={vdd-0.2}
 .option method=gear
 .option klu
 

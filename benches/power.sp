@@ -34,7 +34,7 @@ cpn pulse_n 0 5f
 
 * The paths start from distinct integrator levels: their .op is a balanced
 * state that a large time step never leaves.
-.ic v(xchan.ia)={vdd} v(xchan.ib)={vdd-0.2}
+.ic v(xchan.xback.ia)={vdd} v(xchan.xback.ib)={vdd-0.2}
 .option method=gear
 
 * KLU solves this netlist about a fifth faster than the default solver.

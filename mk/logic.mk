@@ -7,7 +7,7 @@ LOGIC_RTL := rtl/lade_cal.sv
 LOGIC_IVERILOG := iverilog -g2012 -Wall -Wno-timescale
 LOGIC_BUILD := build/logic
 
-.PHONY: cosim rtl-test rtl-synth
+.PHONY: cosim model-builds rtl-test rtl-synth
 
 # d_cosim images for circuits/lade_logic.spice, each named by the bench that
 # loads it: 17.5 us windows for logic_smoke; 5 us windows, a 2 us settle and
@@ -19,6 +19,27 @@ build/lade_logic_chan.vvp: LOGIC_BUILD_PARAMETERS := -P lade_logic_top.SETTLE=8 
 build/lade_logic.vvp build/lade_logic_chan.vvp: benches/cosim/lade_logic_top.sv $(LOGIC_RTL) mk/logic.mk
 	@mkdir -p $(@D)
 	$(LOGIC_IVERILOG) -s lade_logic_top $(LOGIC_BUILD_PARAMETERS) -o $@ $(filter %.sv,$^)
+
+# Channel model with the logic, built by Verilator for the model, offset and
+# logic benches: the production lengths, a short wait of 4096 clocks (with the
+# model's high-pass sped up to match), and the logic bench's build that also
+# cuts the final windows to 3 ms. Icarus runs the logic bench's cross-check.
+MODEL_SOURCES := benches/model/model_top.sv model/lade_model.sv $(LOGIC_RTL)
+MODEL_VERILATOR := verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style -CFLAGS -O1 --top-module model_top
+MODEL_VARIANTS := production shortwait logic
+
+model-builds: $(foreach variant,$(MODEL_VARIANTS),build/model/$(variant)/model_top) build/model/logic.vvp
+
+build/model/production/model_top: MODEL_PARAMETERS :=
+build/model/shortwait/model_top: MODEL_PARAMETERS := -GHP_WAIT=4096
+build/model/logic/model_top: MODEL_PARAMETERS := -GHP_WAIT=4096 -GFINAL_WINDOW=12000
+build/model/%/model_top: $(MODEL_SOURCES) mk/logic.mk
+	@mkdir -p $(@D)
+	$(MODEL_VERILATOR) $(MODEL_PARAMETERS) -Mdir $(@D)/obj -o ../model_top $(MODEL_SOURCES) > $(@D)/verilator.log 2>&1 || { cat $(@D)/verilator.log; exit 1; }
+
+build/model/logic.vvp: $(MODEL_SOURCES) mk/logic.mk
+	@mkdir -p $(@D)
+	$(LOGIC_IVERILOG) -s model_top -P model_top.HP_WAIT=4096 -P model_top.FINAL_WINDOW=12000 -o $@ $(MODEL_SOURCES)
 
 rtl-test: $(LOGIC_BUILD)/tb_lade_cal.vvp
 	vvp -n $< > $(LOGIC_BUILD)/tb_lade_cal.log; status=$$?; cat $(LOGIC_BUILD)/tb_lade_cal.log; exit $$status

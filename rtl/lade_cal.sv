@@ -1,11 +1,11 @@
 `timescale 1ns / 1ps
 
 // Start-up offset calibration for the LADE channel. With init and short held,
-// we count both converter streams over windows that start and end on a pulse_p
-// edge and walk the 6-bit trim code from 32 in steps of 16 down to 1, then
-// compare the chosen code with its neighbour over two long windows and keep the
-// better one. After that init and short are released in turn, done rises and
-// the module stops its own clock.
+// we count both converter streams and walk the 6-bit trim code from 32 in steps
+// of 16 down to 1. Then init opens, and after a wait of a few high-pass time
+// constants the chosen code and the neighbour that its own count points to are
+// counted over two long windows in use, and the smaller count difference wins.
+// Only then does short open, done rise and the module stop its own clock.
 module lade_cal #(
     parameter int SETTLE       = 2048,
     parameter int WINDOW0      = 400,
@@ -13,9 +13,10 @@ module lade_cal #(
     parameter int WINDOW2      = 1600,
     parameter int WINDOW3      = 3200,
     parameter int WINDOW4      = 4000,
-    parameter int FINAL_WINDOW = 12000,
-    parameter int INIT_WAIT    = 64,
-    parameter int SHORT_WAIT   = 64
+    parameter int HP_WAIT      = 4000000,
+    parameter int FINAL_WINDOW = 400000,
+    parameter int SHORT_WAIT   = 64,
+    parameter int TIMEOUT      = 16
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -31,22 +32,19 @@ module lade_cal #(
     return (a > b) ? a : b;
   endfunction
 
-  localparam int LONGEST = largest(largest(largest(SETTLE, FINAL_WINDOW),
+  localparam int LONGEST = largest(largest(largest(SETTLE, HP_WAIT),
                                            largest(WINDOW0, WINDOW1)),
                                    largest(largest(WINDOW2, WINDOW3),
-                                           largest(WINDOW4, largest(INIT_WAIT, SHORT_WAIT))));
-  // The timer holds twice the longest window. A window also closes when the
-  // timer saturates, so a stream that stops cannot hang the sequence.
-  localparam int TW = $clog2(2 * LONGEST + 1);
+                                           largest(WINDOW4, largest(FINAL_WINDOW, SHORT_WAIT))));
+  localparam int TW = $clog2(LONGEST + TIMEOUT + 2);
   localparam int DW = TW + 2;
 
   typedef enum logic [2:0] {
     SETTLING,
     ARM,
     COUNT,
-    OPEN_INIT,
-    HOLD_SHORT,
-    HOLD_DONE,
+    WAIT_IN_USE,
+    RELEASE,
     FINISHED
   } state_t;
 
@@ -109,16 +107,16 @@ module lade_cal #(
   assign edge_n = sync_n[2] ^ sync_n[1];
 
   // window bookkeeping
+  // phase 0 to 4 are the search steps, 5 the chosen code in use, 6 its neighbour
   state_t                 state;
-  logic   [         2:0]  phase;        // 0..4 search steps, 5 and 6 the final pair
+  logic   [         2:0]  phase;
   logic   [      TW-1:0]  timer;
   logic signed [DW-1:0]   difference;
   logic signed [DW-1:0]   difference_next;
-  logic signed [DW-1:0]   first_final;  // count difference of the chosen code
+  logic signed [DW-1:0]   chosen_difference;
   logic   [         5:0]  chosen;
-  logic   [         5:0]  neighbour;
-  logic                   went_down;    // last nonzero difference was positive
   logic   [      TW-1:0]  window_length;
+  logic                   window_opens;
   logic                   window_closes;
 
   always_comb begin
@@ -132,8 +130,14 @@ module lade_cal #(
     endcase
   end
 
+  // A window opens on a pulse_p edge, or on the clock once ARM has waited a
+  // whole window length without one. It closes on the first pulse_p edge after
+  // its length, or TIMEOUT clocks later without one, so a stream that stops
+  // anywhere still ends in done.
   assign difference_next = difference + DW'(edge_p) - DW'(edge_n);
-  assign window_closes = (timer >= window_length && edge_p) || (&timer);
+  assign window_opens = edge_p || (timer >= window_length);
+  assign window_closes = (timer >= window_length && edge_p)
+                      || (timer >= window_length + TW'(TIMEOUT));
 
   // one search step: a positive difference lowers the code, a negative one
   // raises it, zero keeps it, with the result clamped to 0..63
@@ -154,27 +158,37 @@ module lade_cal #(
     return (value < 0) ? -value : value;
   endfunction
 
-  logic [5:0] next_code;
-  logic       last_down;
+  // The neighbour lies on the side that the chosen code's own window points
+  // to. Without one (a zero count, or the end of the range) the chosen code
+  // stands and the second window is skipped.
+  logic       neighbour_exists;
+  logic [5:0] neighbour;
 
-  assign next_code = stepped(trim, phase, difference_next);
-  assign last_down = (difference_next != 0) ? (difference_next > 0) : went_down;
+  always_comb begin
+    neighbour_exists = 1'b0;
+    neighbour = trim;
+    if (difference_next > 0 && trim != 6'd0) begin
+      neighbour_exists = 1'b1;
+      neighbour = trim - 6'd1;
+    end else if (difference_next < 0 && trim != 6'd63) begin
+      neighbour_exists = 1'b1;
+      neighbour = trim + 6'd1;
+    end
+  end
 
   // sequencer
   always_ff @(posedge gated_clk or negedge reset_n) begin
     if (!reset_n) begin
-      state        <= SETTLING;
-      phase        <= 3'd0;
-      timer        <= '0;
-      difference   <= '0;
-      first_final  <= '0;
-      chosen       <= 6'd32;
-      neighbour    <= 6'd33;
-      went_down    <= 1'b0;
-      init         <= 1'b1;
-      short        <= 1'b1;
-      trim         <= 6'd32;
-      done         <= 1'b0;
+      state             <= SETTLING;
+      phase             <= 3'd0;
+      timer             <= '0;
+      difference        <= '0;
+      chosen_difference <= '0;
+      chosen            <= 6'd32;
+      init              <= 1'b1;
+      short             <= 1'b1;
+      trim              <= 6'd32;
+      done              <= 1'b0;
     end else begin
       case (state)
         SETTLING: begin
@@ -186,62 +200,61 @@ module lade_cal #(
           end
         end
 
-        // wait for the pulse_p edge that opens the window
         ARM: begin
-          if (edge_p) begin
+          if (window_opens) begin
             timer      <= '0;
             difference <= '0;
             state      <= COUNT;
-          end
-        end
-
-        COUNT: begin
-          timer      <= (&timer) ? timer : timer + 1'b1;
-          difference <= difference_next;
-
-          if (window_closes) begin
-            state <= ARM;
-            phase <= phase + 1'b1;
-
-            if (phase < 3'd4) begin
-              trim <= next_code;
-              if (difference_next != 0) went_down <= (difference_next > 0);
-            end else if (phase == 3'd4) begin
-              // last search step: keep the code and pick the neighbour to try
-              chosen    <= next_code;
-              trim      <= next_code;
-              neighbour <= last_down ? ((next_code == 6'd0) ? 6'd0 : next_code - 6'd1)
-                                     : ((next_code == 6'd63) ? 6'd63 : next_code + 6'd1);
-            end else if (phase == 3'd5) begin
-              first_final <= difference_next;
-              trim        <= neighbour;
-            end else begin
-              // a tie keeps the chosen code
-              if (!(magnitude(difference_next) < magnitude(first_final))) trim <= chosen;
-              state <= OPEN_INIT;
-            end
-          end
-        end
-
-        // trim has its final value one clock before init opens
-        OPEN_INIT: begin
-          init  <= 1'b0;
-          timer <= '0;
-          state <= HOLD_SHORT;
-        end
-
-        // init is open, the pseudo-resistor gates settle before short opens
-        HOLD_SHORT: begin
-          if (timer == TW'(INIT_WAIT - 1)) begin
-            short <= 1'b0;
-            timer <= '0;
-            state <= HOLD_DONE;
           end else begin
             timer <= timer + 1'b1;
           end
         end
 
-        HOLD_DONE: begin
+        COUNT: begin
+          timer      <= timer + 1'b1;
+          difference <= difference_next;
+
+          if (window_closes) begin
+            timer <= '0;
+            state <= ARM;
+            phase <= phase + 1'b1;
+
+            if (phase < 3'd4) begin
+              trim <= stepped(trim, phase, difference_next);
+            end else if (phase == 3'd4) begin
+              // search done: open init and wait for the output to settle in use
+              trim   <= stepped(trim, phase, difference_next);
+              chosen <= stepped(trim, phase, difference_next);
+              init   <= 1'b0;
+              state  <= WAIT_IN_USE;
+            end else if (phase == 3'd5) begin
+              chosen_difference <= difference_next;
+              if (neighbour_exists) begin
+                trim <= neighbour;
+              end else begin
+                short <= 1'b0;
+                state <= RELEASE;
+              end
+            end else begin
+              // a tie keeps the chosen code
+              if (!(magnitude(difference_next) < magnitude(chosen_difference))) trim <= chosen;
+              short <= 1'b0;
+              state <= RELEASE;
+            end
+          end
+        end
+
+        WAIT_IN_USE: begin
+          if (timer == TW'(HP_WAIT - 1)) begin
+            timer <= '0;
+            state <= ARM;
+          end else begin
+            timer <= timer + 1'b1;
+          end
+        end
+
+        // short is open, so the electrode reaches C_A again before done rises
+        RELEASE: begin
           if (timer == TW'(SHORT_WAIT - 1)) begin
             done  <= 1'b1;
             state <= FINISHED;

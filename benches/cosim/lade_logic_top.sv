@@ -19,8 +19,8 @@ module lade_logic_top #(
       .WINDOW2(WINDOW),
       .WINDOW3(WINDOW),
       .WINDOW4(WINDOW),
+      .HP_WAIT(RELEASE_WAIT),
       .FINAL_WINDOW(WINDOW),
-      .INIT_WAIT(RELEASE_WAIT),
       .SHORT_WAIT(RELEASE_WAIT)
   ) calibration (
       .clk(ins[3]),
