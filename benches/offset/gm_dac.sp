@@ -48,25 +48,32 @@ let vreference = v(inp)
 set vsupply = "$&vsupply"
 echo "offset bias $curplot $&v(vdd) $&v(inp) $&v(b_gm) $&v(b_dac)"
 
-* differential sink current, outp less outn, over inn
+* sink currents out of outp and outn over inn
 let sweep_low = vreference - 0.1
 let sweep_high = vreference + 0.1
 set sweep_low = "$&sweep_low"
 set sweep_high = "$&sweep_high"
-dc vinn $sweep_low $sweep_high 0.005
-let gm_idiff = i(vgb) - i(vga)
+dc vinn $sweep_low $sweep_high 0.01
+let gm_p = -i(vga)
+let gm_n = -i(vgb)
 echo "offset sweep $curplot"
-wrdata gm_sweep.txt gm_idiff
+wrdata gm_sweep.txt gm_p gm_n
 
-* DAC differential sink current at every code
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
+* DAC sink currents at code 0 and at each bit alone, one line each in dac_bits.txt
+* Each unit is its own instance and each output is held by an ammeter, so a code's
+* current is the sum of its bits' shares and the script builds all 64 codes from these.
+set appendwrite
+foreach code 0 1 2 4 8 16 32
   foreach bit 0 1 2 3 4 5
     let level = $vsupply * (floor($code / 2^$bit) - 2 * floor($code / 2^($bit + 1)))
     alter vb$bit dc = $&level
   end
   op
-  let dac_idiff = i(vdb) - i(vda)
-  echo "offset dac $code $curplot $&dac_idiff"
+  let dac_code = $code
+  let dac_p = -i(vda)
+  let dac_n = -i(vdb)
+  echo "offset dac $code $curplot"
+  wrdata dac_bits.txt dac_code dac_p dac_n
 end
 .endc
 .end

@@ -1,4 +1,4 @@
-* offset: preamplifier output with init closed and with init open, lade_bias + lade_preamp
+* offset: preamplifier output with init closed and open, its response and noise in use, lade_bias + lade_preamp
 
 .include @HEADER@
 .include @NETLIST@
@@ -15,7 +15,7 @@ xlda b_ifa b_ifa 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=
 xldb b_ifb b_ifb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * preamplifier, electrode at vref through its source resistance
-vsig sig vref 0
+vsig sig vref dc 0 ac 1
 relec sig in 10k
 vinit init 0 {vdd}
 vshort short 0 {vdd}
@@ -60,5 +60,18 @@ op
 let amp_mv = 1000 * (v(amp) - v(vref))
 let b_ota_mv = 1000 * (v(b_ota) - v(vdd))
 echo "offset open $curplot $&amp_mv $&b_ota_mv"
+
+* response of amp to the electrode in use, past both corners
+ac dec 20 10m 1meg
+let response = v(amp) / v(in)
+echo "offset ac $curplot"
+wrdata ota_ac.txt response
+
+* output noise in use, up to half the model's 10 kHz noise sampling rate
+* KLU returns wrong noise, so this deck keeps ngspice's default sparse solver.
+noise v(amp) vsig dec 20 0.05 5k
+setplot previous
+echo "offset noise $curplot"
+wrdata ota_noise.txt onoise_spectrum
 .endc
 .end

@@ -4,8 +4,14 @@ set -euo pipefail
 
 root=$(pwd)
 bench="$root/benches/offset"
-: "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
+: "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_CORNER:?}"
 cd "$SIGNOFF_DIR"
+
+# the noise synthesis needs numpy
+if ! python3 -c "import numpy" 2> /dev/null; then
+  echo "offset: $(command -v python3) has no numpy" >&2
+  exit 1
+fi
 
 run_deck() {
   rm -f "$1.log"
@@ -16,6 +22,8 @@ run_deck() {
 }
 
 # one deck a part, each with its own bias tree, all on the sample's models and seed
+# gm_dac.sp appends to dac_bits.txt, so a file left from an earlier run must go.
+rm -f dac_bits.txt model.par
 for part in ota gm_dac paths; do
   sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" "$bench/$part.sp" > "$part.sp"
   run_deck "$part"
@@ -30,7 +38,7 @@ if grep -q "source stepping failed" ota.log; then
   run_deck ota
 fi
 
-python3 "$bench/measure.py" "$SIGNOFF_DIR"
+python3 "$bench/measure.py" "$SIGNOFF_DIR" "$SIGNOFF_CORNER" "${SIGNOFF_SEED:-}"
 
 # CPU of the run, for the record
 times > cpu.txt
