@@ -23,7 +23,7 @@ build/lade_logic.vvp build/lade_logic_chan.vvp: benches/cosim/lade_logic_top.sv 
 # Channel model with the logic, built by Verilator for the model, offset and
 # logic benches: the production lengths, a short wait of 4096 clocks (with the
 # model's high-pass sped up to match), and the logic bench's build that also
-# cuts the final windows to 3 ms. Icarus runs the logic bench's cross-check.
+# cuts the settle to 64 clocks and the final windows to 3 ms. Icarus runs the logic bench's cross-check.
 MODEL_SOURCES := benches/model/model_top.sv model/lade_model.sv $(LOGIC_RTL)
 MODEL_VERILATOR := verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style -CFLAGS -O1 --top-module model_top
 MODEL_VARIANTS := production shortwait logic
@@ -32,14 +32,14 @@ model-builds: $(foreach variant,$(MODEL_VARIANTS),build/model/$(variant)/model_t
 
 build/model/production/model_top: MODEL_PARAMETERS :=
 build/model/shortwait/model_top: MODEL_PARAMETERS := -GHP_WAIT=4096
-build/model/logic/model_top: MODEL_PARAMETERS := -GHP_WAIT=4096 -GFINAL_WINDOW=12000
+build/model/logic/model_top: MODEL_PARAMETERS := -GSETTLE=64 -GHP_WAIT=4096 -GFINAL_WINDOW=12000
 build/model/%/model_top: $(MODEL_SOURCES) mk/logic.mk
 	@mkdir -p $(@D)
 	$(MODEL_VERILATOR) $(MODEL_PARAMETERS) -Mdir $(@D)/obj -o ../model_top $(MODEL_SOURCES) > $(@D)/verilator.log 2>&1 || { cat $(@D)/verilator.log; exit 1; }
 
 build/model/logic.vvp: $(MODEL_SOURCES) mk/logic.mk
 	@mkdir -p $(@D)
-	$(LOGIC_IVERILOG) -s model_top -P model_top.HP_WAIT=4096 -P model_top.FINAL_WINDOW=12000 -o $@ $(MODEL_SOURCES)
+	$(LOGIC_IVERILOG) -s model_top -P model_top.SETTLE=64 -P model_top.HP_WAIT=4096 -P model_top.FINAL_WINDOW=12000 -o $@ $(MODEL_SOURCES)
 
 rtl-test: $(LOGIC_BUILD)/tb_lade_cal.vvp
 	vvp -n $< > $(LOGIC_BUILD)/tb_lade_cal.log; status=$$?; cat $(LOGIC_BUILD)/tb_lade_cal.log; exit $$status

@@ -312,11 +312,11 @@ endmodule
 // controls. The logic's lengths are in clocks, as in lade_cal.
 module lade_model #(
     parameter int SETTLE       = 2048,
-    parameter int WINDOW0      = 400,
-    parameter int WINDOW1      = 800,
-    parameter int WINDOW2      = 1600,
-    parameter int WINDOW3      = 3200,
-    parameter int WINDOW4      = 4000,
+    parameter int WINDOW0      = 4000,
+    parameter int WINDOW1      = 4000,
+    parameter int WINDOW2      = 4000,
+    parameter int WINDOW3      = 6000,
+    parameter int WINDOW4      = 12000,
     parameter int HP_WAIT      = 4000000,
     parameter int FINAL_WINDOW = 400000,
     parameter int SHORT_WAIT   = 64

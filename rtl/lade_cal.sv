@@ -8,11 +8,14 @@
 // Only then does short open, done rise and the module stop its own clock.
 module lade_cal #(
     parameter int SETTLE       = 2048,
-    parameter int WINDOW0      = 400,
-    parameter int WINDOW1      = 800,
-    parameter int WINDOW2      = 1600,
-    parameter int WINDOW3      = 3200,
-    parameter int WINDOW4      = 4000,
+    // A count read through the synchroniser is off by up to 1.25, so each
+    // window holds 1.25 counts within the step it decides, at the slowest
+    // count slope (0.63 kHz a code at ss_cold).
+    parameter int WINDOW0      = 4000,
+    parameter int WINDOW1      = 4000,
+    parameter int WINDOW2      = 4000,
+    parameter int WINDOW3      = 6000,
+    parameter int WINDOW4      = 12000,
     parameter int HP_WAIT      = 4000000,
     parameter int FINAL_WINDOW = 400000,
     parameter int SHORT_WAIT   = 64,
@@ -229,16 +232,11 @@ module lade_cal #(
               state  <= WAIT_IN_USE;
             end else if (phase == 3'd5) begin
               chosen_difference <= difference_next;
-              if (neighbour_exists) begin
-                trim <= neighbour;
-              end else begin
-                short <= 1'b0;
-                state <= RELEASE;
-              end
+              if (neighbour_exists) trim <= neighbour;
+              else state <= RELEASE;
             end else begin
               // a tie keeps the chosen code
               if (!(magnitude(difference_next) < magnitude(chosen_difference))) trim <= chosen;
-              short <= 1'b0;
               state <= RELEASE;
             end
           end
@@ -253,9 +251,11 @@ module lade_cal #(
           end
         end
 
-        // short is open, so the electrode reaches C_A again before done rises
+        // trim is final one clock before short opens, and the preamplifier
+        // has SHORT_WAIT clocks to take the electrode back before done rises
         RELEASE: begin
-          if (timer == TW'(SHORT_WAIT - 1)) begin
+          if (timer == '0) short <= 1'b0;
+          if (timer == TW'(SHORT_WAIT)) begin
             done  <= 1'b1;
             state <= FINISHED;
           end else begin
