@@ -40,5 +40,8 @@ fi
 
 python3 "$bench/measure.py" "$SIGNOFF_DIR" "$SIGNOFF_CORNER" "${SIGNOFF_SEED:-}"
 
+# the logic calibrates the model of this sample, judged in use
+python3 "$bench/calibrate.py" "$SIGNOFF_DIR"
+
 # CPU of the run, for the record
 times > cpu.txt

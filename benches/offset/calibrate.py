@@ -1,0 +1,77 @@
+#!/usr/bin/env python3
+"""Calibrates one offset sample on the channel model and prints its residual in use."""
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+# The short-wait build waits 4096 clocks after init opens instead of 4e6, and
+# the model's high-pass settles faster by the same ratio. The final windows keep
+# their production length of 100 ms, so the noise keeps its production spectrum.
+BUILD = ROOT / "build" / "model" / "shortwait" / "model_top"
+HP_SCALE = 4e6 / 4096
+FIGURES = ("done", "kept", "done_ms", "residual_mv", "residual_closed_mv", "code_closed")
+
+
+class CalibrationError(Exception):
+    pass
+
+
+def parse(text):
+    """The calibration's figures from the model's output."""
+    figures = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[1] == "=" and fields[0] in FIGURES + ("residual_outside_table",):
+            try:
+                value = float(fields[2])
+            except ValueError:
+                raise CalibrationError(f"unreadable line {line!r}") from None
+            if not math.isfinite(value):
+                raise CalibrationError(f"not finite: {line!r}")
+            figures[fields[0]] = value
+    missing = [name for name in FIGURES if name not in figures]
+    if missing:
+        raise CalibrationError(f"no {', '.join(missing)} in the model's output")
+    if figures["done"] != 1:
+        raise CalibrationError("the logic never raised done")
+    if figures.get("residual_outside_table"):
+        raise CalibrationError("the kept code's null lies outside the transconductor table")
+    return figures
+
+
+def report(figures):
+    """The lines that signoff reads. The row judges the residual's size."""
+    return [
+        f"residual_mv = {abs(figures['residual_mv']):.6g}",
+        f"residual_signed_mv = {figures['residual_mv']:.6g}",
+        f"residual_closed_mv = {figures['residual_closed_mv']:.6g}",
+        f"kept_code = {figures['kept']:.0f}",
+        f"closed_code = {figures['code_closed']:.0f}",
+        f"model_done_ms = {figures['done_ms']:.6g}",
+    ]
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: calibrate.py RUN_DIR", file=sys.stderr)
+        return 2
+    run_dir = Path(argv[1])
+    result = subprocess.run([str(BUILD), f"+params={run_dir / 'model.par'}", f"+hp_scale={HP_SCALE}"],
+                            cwd=run_dir, capture_output=True, text=True)
+    (run_dir / "calibrate.log").write_text(result.stdout + result.stderr)
+    try:
+        if result.returncode != 0:
+            raise CalibrationError(f"the model exited with {result.returncode}")
+        lines = report(parse(result.stdout))
+    except CalibrationError as error:
+        print(f"offset: calibration: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
