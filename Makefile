@@ -6,7 +6,7 @@ OUT := build/signoff
 
 include mk/logic.mk
 
-.PHONY: all build channel layout layout-plot test test-signoff test-rtl test-offset test-sweeps pending plots clean crossings overload
+.PHONY: all build channel layout layout-plot test test-signoff test-scripts test-sweeps pending plots clean crossings overload
 
 all: build
 
@@ -45,12 +45,12 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# What CI runs: sign-off of every configuration, the logic self-check and the
-# offset bench's measurement tests.
+# What CI runs: sign-off of every configuration (the logic bench among its
+# benches) and the tests of the project's measurement scripts.
 # Each step is counted, and a step that can't run fails.
 test: build
 	@passed=0; failed=0; \
-	for step in test-signoff test-rtl test-offset; do \
+	for step in test-signoff test-scripts; do \
 	  if $(MAKE) --no-print-directory $$step; then passed=$$((passed+1)); else failed=$$((failed+1)); echo "FAILED: $$step"; fi; \
 	done; \
 	$(MAKE) --no-print-directory pending; \
@@ -66,10 +66,12 @@ test-signoff:
 	done; \
 	exit $$status
 
-test-rtl: rtl-test
-
-test-offset:
-	python3 tests/offset/test_measure.py -v
+test-scripts:
+	@status=0; \
+	for folder in tests/offset tests/logic sweeps benches/flow; do \
+	  python3 -m unittest discover -s $$folder -p "test_*.py" || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-# Calibration logic: co-simulation image and the Icarus self-check.
+# Calibration logic: co-simulation images and the model builds.
 # Run from the project root, alone (make -f mk/logic.mk TARGET) or included.
 
 logic_saved_goal := $(.DEFAULT_GOAL)
@@ -7,7 +7,7 @@ LOGIC_RTL := rtl/lade_cal.sv
 LOGIC_IVERILOG := iverilog -g2012 -Wall -Wno-timescale
 LOGIC_BUILD := build/logic
 
-.PHONY: cosim model-builds rtl-test rtl-synth
+.PHONY: cosim model-builds rtl-synth
 
 # d_cosim images for circuits/lade_logic.spice, each named by the bench that
 # loads it: 17.5 us windows for logic_smoke; 5 us windows, a 2 us settle and
@@ -40,13 +40,6 @@ build/model/%/model_top: $(MODEL_SOURCES) mk/logic.mk
 build/model/logic.vvp: $(MODEL_SOURCES) mk/logic.mk
 	@mkdir -p $(@D)
 	$(LOGIC_IVERILOG) -s model_top -P model_top.SETTLE=64 -P model_top.HP_WAIT=4096 -P model_top.FINAL_WINDOW=12000 -o $@ $(MODEL_SOURCES)
-
-rtl-test: $(LOGIC_BUILD)/tb_lade_cal.vvp
-	vvp -n $< > $(LOGIC_BUILD)/tb_lade_cal.log; status=$$?; cat $(LOGIC_BUILD)/tb_lade_cal.log; exit $$status
-
-$(LOGIC_BUILD)/tb_lade_cal.vvp: tests/rtl/tb_lade_cal.sv $(LOGIC_RTL)
-	@mkdir -p $(@D)
-	$(LOGIC_IVERILOG) -s tb_lade_cal -o $@ $^
 
 # generic synthesis, as a quick check that the RTL stays synthesisable
 rtl-synth: $(LOGIC_RTL)

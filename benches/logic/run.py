@@ -92,6 +92,20 @@ def noisy_params(base, seed, run_dir):
     return path
 
 
+def shifted_params(base, codes, run_dir):
+    """The base channel whose output moves by the given number of codes when init opens.
+
+    vos_closed takes the opposite shift, so the zero in use stays where the case puts it."""
+    lines = []
+    for line in base.read_text().splitlines():
+        if line.startswith("vos_closed "):
+            line = f"vos_closed {-codes * CODE_STEP_MV * 1e-3:.6e}"
+        lines.append(line)
+    path = run_dir / f"{base.stem}_in_use_{codes:+g}.par"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def case_list(run_dir):
     cases = []
 
@@ -134,6 +148,14 @@ def case_list(run_dir):
     for where, when in (("search", 3.0), ("wait", 8.0)):
         cases.append(Case(f"reset in {where}", "logic", CASES / "ff_hot.par", 17.2,
                           arguments={"phase_b": 0.7, "reset_ms": when}, start_ms=when))
+
+    # the zero in use 0.8 of a code from the one with init closed, either way:
+    # the final pair must find the zero in use (it reaches one code either side
+    # of the search's result, so a larger shift is out of its reach)
+    for shift in (-0.8, 0.8):
+        cases.append(Case(f"in use {shift:+g} codes", "shortwait",
+                          shifted_params(CASES / "ff_hot.par", shift, run_dir), 30.2,
+                          arguments={"phase_b": 0.45, "hp_scale": HP_SCALE}))
 
     # preamplifier noise on: only the two codes around the zero are asked for
     for slope in SLOPES:
