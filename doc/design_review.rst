@@ -547,3 +547,162 @@ extraction.
      - low
      - None possible in simulation; the datasheet states the edge length.
      - Datasheet, section on what the simulations do not contain.
+
+
+Review of the drawn core and of the calibration ahead
+-----------------------------------------------------
+
+With every block at three corners and the preamplifier drawn, one
+reviewer read the specification, the plan, the calibration RTL and the
+offset records and worked the calibration through with a script of the
+search and Icarus runs of the RTL. Three further readings measured the
+design itself: the two paths' phase pull (a scan of starting phases at
+code 31, tt), the drawn core with its extraction, and a run of the main
+make target with the datasheet in hand. W1 to W8 are those findings. The
+plan was then changed (final decisions in use, a window timeout, the
+neighbour from the chosen code's own window, the model bench from the
+transconductor input, a CPU budget) and read once more by one fresh
+reviewer with the specification and the plan, working the change with
+short calculations and a Monte Carlo of the sequence; X1 to X5 are that
+reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 26 33
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - W1
+     - The residual adds the init difference (up to +0.74 mV at ff_hot)
+       to half the widest DAC step and one count of the final window, so
+       a model that calibrates and is judged with init closed passes
+       while the chip fails.
+     - high
+     - lade_cal takes the final pair in use: after the search init opens,
+       the logic waits HP_WAIT clocks (4e6, 1 s), then counts the chosen
+       code and its neighbour with init open and short still asserted.
+     - ``offset`` (row residual, judged in use over 20 samples at every
+       corner, with residual_closed_mv printed beside it, the residual at
+       the code nearest the init-closed zero); ``logic`` (cases whose zero
+       moves by 0.8 of a code when init opens, either way).
+   * - W2
+     - The neighbour came from the last step that moved the code, so the
+       code just left, often the nearest, was never compared.
+     - high
+     - The neighbour lies on the side that the chosen code's own first
+       final window points to; a zero count, or the end of the range,
+       keeps the chosen code and skips the second window.
+     - ``logic``: every search case is judged against the nearest code,
+       unless the zero lies within one count of a final window of the
+       midpoint; the final-pair cases over 100 ms windows; the planted
+       fault tests/faults/neighbour_wrong_side.patch fails the bench.
+   * - W3
+     - The two paths pull each other's phase: at code 31, tt, six
+       starting phases gave rate differences from −2.94 to −1.62 kHz, a
+       lock of about ±0.66 kHz, 0.6 of a code step.
+     - high
+     - The model carries an Adler term of half-width K (parameter
+       coupling). Cutting the coupling in the circuits is not done yet.
+     - ``phase_scan`` at every corner (row phase_lock, listed as missed);
+       ``make deadband`` for the model's dead band. The offset bench's
+       model runs without the pull, because no figure a sample could be
+       had within its time (listed in signoff/pending).
+   * - W4
+     - The model row's chain through the preamplifier needs about 54 µs a
+       level to settle, and a mis-sized DAC unit cannot fail error_pct,
+       because the model re-extracts each code from the same DAC.
+     - high
+     - The model bench runs lade_chan_back from the transconductor input
+       and takes the preamplifier's gain from its own .ac; the planted
+       circuit fault reverses the trim bus in lade_chan_back, which the
+       chain sees and the block runs do not.
+     - ``model`` at every corner (row model); the fault
+       tests/faults/trim_bus_reversed.patch; the CPU total that
+       ``.ci/run`` prints.
+   * - W5
+     - A stopped pulse_p hung the logic in ARM with init and short
+       asserted.
+     - medium
+     - ARM opens a window after one window length without a pulse_p
+       edge.
+     - ``logic``: pulse_p and pulse_n each stopped in ARM, in the search,
+       in the wait and in each final window, every case requiring done.
+   * - W6
+     - Moving the chip's ground against vref and the electrode reads 51 to
+       56 dB on the extracted core, against 60 dB.
+     - medium
+     - Not fixed yet.
+     - None yet: psrr moves vdd alone.
+   * - W7
+     - Magic's extraction puts about 42 fF of met4-to-met3 overlap across
+       each MIM unit, which capm shields in silicon, so the high-pass
+       corner reads about 5% low.
+     - low
+     - Not done yet.
+     - None yet: the one-unit test cell is not extracted.
+   * - W8
+     - The drawn OTA's mirror and cascodes are not common-centroid, the
+       replicas sit far from their elements, ports end inside the cell,
+       x is open from above and init and short have no antenna diode.
+     - medium
+     - Not done yet.
+     - None yet.
+   * - X1
+     - With init open the preamplifier's noise reaches the transconductor
+       100 times larger (about 0.26 mVrms in 1 to 200 Hz), and mains
+       pickup too, so 3 ms final windows fail a 20-sample row about 3% of
+       the time.
+     - high
+     - Final windows of 100 ms (FINAL_WINDOW = 400000), five 50 Hz and
+       six 60 Hz periods. The offset bench draws each sample's noise from
+       its own .noise spectrum in use (flicker included, shaped by the
+       high-pass) with a seed of its corner and sample.
+     - ``offset`` (row residual with that noise); ``logic`` (50 and 60 Hz
+       ripple cases over production windows).
+   * - X2
+     - With init open any part of the electrode's voltage on C_A's plate
+       reaches the decision 100 times larger.
+     - high
+     - short is a series switch, open from reset until done, with the
+       plate held at vref behind it.
+     - ``short_hold`` at every corner (row short_hold: the output's
+       movement at the transconductor input with a 4 mV, 10 Hz sine on
+       the electrode, init open and short asserted).
+   * - X3
+     - A 1 s wait is 4e6 clocks, which the logic and offset benches cannot
+       afford case by case.
+     - high
+     - Those benches run a build with a 4096-clock wait, and the model's
+       high-pass settles faster by the same ratio (hp_scale), so the wait
+       covers as many time constants as in use. The final windows keep
+       their 100 ms, so the noise keeps its spectrum rather than being
+       scaled with the wait. One logic case runs the production build.
+       The model runs in Verilator, about 20 times faster than Icarus;
+       three logic cases run in both and must agree.
+     - ``logic`` (the production case, and its CPU time in the log);
+       ``offset``; the CPU total that ``.ci/run`` prints.
+   * - X4
+     - A window still closed only on a pulse_p edge, so a pulse_p that
+       stopped inside a window hung the logic.
+     - medium
+     - A window closes on the first pulse_p edge after its length, or
+       TIMEOUT (16) clocks later without one.
+     - ``logic`` (the stopped-stream cases of W5).
+   * - X5
+     - With the model's noise on, the exact check fails a correct RTL in 9
+       to 14% of runs.
+     - medium
+     - The logic bench runs the model without noise and keeps the exact
+       check; four noisy cases ask only for one of the two codes around
+       the zero and for done.
+     - ``logic`` (cases and failures as printed).
+
+The logic bench also found a fault of its own: at the ss_cold count slope
+the plan's 0.1 ms top window held one count for 16 codes, and a count
+read through the synchroniser is off by up to 1.25, so a zero 17.5 codes
+away read as none and was never reached. The search windows are now 1, 1,
+1, 1.5 and 3 ms (failure note "logic: the search lost codes at the
+ss_cold count slope").

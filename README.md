@@ -17,8 +17,9 @@ LADE is one ECG and EEG read-out channel for a wearable patch SoC on SKY130. An 
 | lade_gm | circuits/lade_gm.spice | nfet_01v8_lvt pair with each well on its gate, in weak inversion, with res_xhigh_po degeneration, cascoded tails and sinking outputs cascoded from the inputs |
 | lade_dac | circuits/lade_dac.spice | 6-bit binary-weighted sinking units, one instance per unit |
 | lade_ifc | circuits/lade_ifc.spice | 2 pF integrator from vdd over a 0.25 V swing, NMOS-input comparator, one-shot reset |
-| lade_cal | rtl/lade_cal.sv | start-up calibration: three-way search, final comparison of two codes, release of init, then short, then done |
-| lade_chan | circuits/lade_chan.spice | connects the blocks and the logic with estimated wire loads; included by the benches |
+| lade_cal | rtl/lade_cal.sv | start-up calibration: three-way search with init closed, then init opens and the chosen code and its neighbour are compared in use, then short opens and done rises |
+| lade_model | model/lade_model.sv | real-number model of the channel for the model, offset and logic benches, with lade_cal inside |
+| lade_chan | circuits/lade_chan.spice | connects the blocks and the logic with estimated wire loads (lade_chan_back is the part behind the preamplifier); included by the benches |
 
 ## Results
 
@@ -92,19 +93,23 @@ The drawn preamplifier core (signoff/lade_preamp.toml), on its extracted netlist
 ## Use
 
 ```
-make test       # what CI runs: signoff run on both configurations, the logic's Icarus self-check, the offset script's tests
+make test       # what CI runs: signoff run on both configurations, and the tests of the measurement scripts
 make channel    # the channel bench at tt: the code after every window, the kept code and the conversion gain
 make layout     # build/gds/lade_preamp.gds from layout/lade_preamp.py (KLayout's Python)
 make crossings  # outside CI: each block's shortest bench at the corner crossings, recorded in doc/crossings.md
 make overload   # outside CI: recovery from a 20 mV, 100 ms electrode pulse, recorded in doc/overload.md
+make pathdrift  # outside CI: the two paths' drift at codes 27 to 37, recorded in doc/pathdrift.md
+make deadband   # outside CI: the model's dead band near zero input, recorded in doc/deadband.md
 ```
 
-The channel bench holds every block as transistors with the logic running in Icarus through d_cosim. During calibration it holds the transconductor's reference 0.3 V low, so the logic must walk the code up to 63. It takes about 10 minutes of CPU per corner on an idle machine and up to 17 minutes with every core busy.
+The channel bench holds every block as transistors with the logic running in Icarus through d_cosim. During calibration it holds the transconductor's reference 0.3 V low, so the logic must walk the code up to 63. It takes about 12 minutes of CPU per corner.
 
-`bash .ci/run` installs what the project needs and then runs `make test`.
+The model, offset and logic benches run the model and the RTL in Verilator (builds in build/model/, made by `make build`). The offset bench and the logic bench run a build whose wait after init opens is 4096 clocks instead of 4e6, against a model whose high-pass settles faster by the same ratio; the final windows keep their 100 ms. One logic case runs the production build.
+
+`bash .ci/run` installs what the project needs, runs `make test` and prints the CPU minutes of the whole run.
 
 ## Sign-off
 
-The project needs the `signoff` command on the PATH, with ngspice, Icarus Verilog, Yosys, KLayout's Python module and the sky130A PDK under `PDK_ROOT`. `signoff run signoff/lade.toml` runs every bench at the three corners of the specification and holds each figure to its row. `signoff run signoff/lade_preamp.toml` checks the drawn preamplifier core (DRC, LVS, extraction) and runs its gain, high-pass corner and noise on the extracted cell. Only a run whose last line is `SIGNOFF PASS` is signed off. While items stand in `signoff/pending` the run ends `SIGNOFF OPEN`, and those items are what is not met or not built yet.
+The project needs the `signoff` command on the PATH, with ngspice, Icarus Verilog, Verilator, Yosys, OpenROAD with OpenSTA and OpenROAD-flow-scripts under `FLOW_HOME`, Magic and Netgen (which signoff runs for DRC, extraction and LVS), KLayout's Python module, Python 3 with NumPy, and the sky130A PDK under `PDK_ROOT`. The flow's own `make lvs` fails as installed and is not used. `signoff run signoff/lade.toml` runs every bench at the three corners of the specification and holds each figure to its row. `signoff run signoff/lade_preamp.toml` checks the drawn preamplifier core (DRC, LVS, extraction) and runs its gain, high-pass corner and noise on the extracted cell. Only a run whose last line is `SIGNOFF PASS` is signed off. While items stand in `signoff/pending` the run ends `SIGNOFF OPEN`, and those items are what is not met or not built yet.
 
 Further reading: doc/datasheet.md (figures by corner), doc/plan_changes.md (where the circuits depart from the original plan), doc/design_review.rst (faults found in the plan and what covers them), doc/failures/ (design failures met and their fixes).

@@ -8,7 +8,7 @@ The two PMOS devices of the bounded element are joined at their drains (node mid
 
 ## Release order
 
-init holds both element gates at vss. At the end of calibration the logic drops init, waits 64 clocks, drops short, waits 64 clocks and then raises done. Inside the preamplifier the x-side gate follows init alone, while the out-side gate is released only once short is released too, so the charge that the x side leaves on mid drains into out, which the OTA holds.
+init holds both element gates at vss. After the search the logic drops init, waits HP_WAIT clocks (4e6 at 4 MHz, 1 s) and counts the final pair in use with short still asserted. trim takes its final value one clock before short drops, and done rises 64 clocks after short. Inside the preamplifier the x-side gate follows init alone, while the out-side gate is released only once short is released too, so the charge that the x side leaves on mid drains into out, which the OTA holds.
 
 ## Converter thresholds
 
@@ -22,9 +22,21 @@ At the half swing the ramp into the comparator is half as steep, and the compara
 
 lade_chan has three pins beyond the plan's interface. vrgm is the transconductor's reference input, tied to vref in use. The channel bench holds it 0.3 V below vref during calibration and returns it to vref after done. vssa and vssb are the two converter paths' own supply returns. The channel bench connects them through small resistors and pathdrift through bond-wire inductance.
 
-## Transistor-level short builds of the logic
+## Search windows
 
-The benches run the same RTL with shorter parameters, each build named by the bench that loads it. The channel bench uses an 8-clock settle, seven windows of 20 clocks (5 us) and 32 clocks between the release of init, of short and done, so done comes at 71 to 75 us. logic_smoke uses a 64-clock settle and windows of 70 clocks (17.5 us). The full calibration of the plan (2048-clock settle, windows of 0.1 to 1.0 ms and two of 3 ms) is the RTL's default. The logic's Icarus self-check runs the same sequence with windows a quarter of that length (100 to 1000 clocks, 3000 for the final pair) and a 16-clock settle. The model and offset benches, when built, must run the default parameters against the model.
+The search windows are 1, 1, 1, 1.5 and 3 ms (4000, 4000, 4000, 6000 and 12000 clocks) for the steps 16, 8, 4, 2 and 1, in place of the plan's 0.1 to 1 ms. A count of pulse_n read through the synchroniser is off by up to 1.25, not 1, and at the ss_cold count slope of 0.63 kHz a code the plan's top window held one count for 16 codes, so a zero 17.5 codes from 32 read as none and the remaining steps could not reach it. Each window now holds 1.25 counts within the step it decides at that slope. The search takes 7.5 ms, and the whole calibration about 1.2 s. The final windows are 100 ms (400000 clocks).
+
+## Short builds of the logic
+
+The benches run the same RTL with shorter parameters, each build named by the bench that loads it. The channel bench uses an 8-clock settle, windows of 20 clocks (5 us) and 32 clocks for the wait in use and between short and done, so done comes near 65 us. logic_smoke uses a 64-clock settle and windows of 70 clocks (17.5 us). The offset bench and most logic-bench cases run the default parameters with a wait of 4096 clocks, against a model whose high-pass settles faster by the same ratio; the final windows keep their 100 ms, so the noise that they average keeps its spectrum. The logic bench's search cases also cut the settle to 64 clocks and the final windows to 3 ms, and are judged to one count of that window. One logic case runs the production build.
+
+## Model runs in Verilator
+
+The model and the RTL around it run in Verilator for the model, offset and logic benches, about 20 times faster than in Icarus, which would need about 26 s of CPU a calibration with 100 ms windows. Three logic-bench cases run in Icarus as well and must give the same code and done time. The reset test stays in Icarus, whose four-state values it needs.
+
+## Back end of the channel
+
+lade_chan_core is the preamplifier ahead of a subcircuit lade_chan_back (bias, transconductor, DAC, both paths and their wire loads), so the model bench drives the transconductor input through a source impedance without simulating the preamplifier, and a slip in the back end's wiring reaches the model bench's chain.
 
 ## Transconductor pair with its wells on its gates
 
