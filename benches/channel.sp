@@ -5,13 +5,12 @@ LADE channel with the calibration logic acting, conversion gain after calibratio
 * instead. The offset is removed after done, and the rates are read from
 * pulse periods at 0 mV, +4 mV and -4 mV, each level held 30 us (11 us at
 * 0 mV) with the periods of its last 8 us. The logic runs its build
-* with a 2 us settle, 5 us windows and 8 us release waits, so done comes at
-* 71 to 75 us.
+* with a 2 us settle, 7 us windows and 4 us waits, so done comes near 70 us.
 
 .include ../circuits/lade_chan.spice
 .include ../circuits/lade_logic.spice
 
-* logic build with 5 us windows
+* logic build with 7 us windows
 .model logic_core d_cosim simulation="ivlng" sim_args=["$ROOT/build/lade_logic_chan.vvp"]
 
 .param offset=-0.3

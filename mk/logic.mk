@@ -10,12 +10,13 @@ LOGIC_BUILD := build/logic
 .PHONY: cosim model-builds rtl-synth
 
 # d_cosim images for circuits/lade_logic.spice, each named by the bench that
-# loads it: 17.5 us windows for logic_smoke; 5 us windows, a 2 us settle and
-# 8 us release waits for the channel
+# loads it: 17.5 us windows for logic_smoke; 7 us windows, a 2 us settle and
+# 4 us waits for the channel. At the channel's 0.3 V offset a 7 us window holds
+# at least 1.42 counts at ss_cold, more than the synchroniser's 1.25 of error.
 cosim: build/lade_logic.vvp build/lade_logic_chan.vvp
 
 build/lade_logic.vvp: LOGIC_BUILD_PARAMETERS := -P lade_logic_top.SETTLE=64 -P lade_logic_top.WINDOW=70
-build/lade_logic_chan.vvp: LOGIC_BUILD_PARAMETERS := -P lade_logic_top.SETTLE=8 -P lade_logic_top.WINDOW=20 -P lade_logic_top.RELEASE_WAIT=32
+build/lade_logic_chan.vvp: LOGIC_BUILD_PARAMETERS := -P lade_logic_top.SETTLE=8 -P lade_logic_top.WINDOW=28 -P lade_logic_top.RELEASE_WAIT=16
 build/lade_logic.vvp build/lade_logic_chan.vvp: benches/cosim/lade_logic_top.sv $(LOGIC_RTL) mk/logic.mk
 	@mkdir -p $(@D)
 	$(LOGIC_IVERILOG) -s lade_logic_top $(LOGIC_BUILD_PARAMETERS) -o $@ $(filter %.sv,$^)

@@ -34,10 +34,14 @@ module lade_model_core (
   real noise[NOISE_SAMPLES];
   int noise_count;
 
-  // run options: +params=FILE, +hp_scale=R speeds up the high-pass R times
-  // (short-wait builds), +phase_b=X starts path b X of a period after path a
+  // run options: +params=FILE; +hp_skip_s=S lets the high-pass settle as if S
+  // seconds had passed at the moment init opens, so a build with a short wait
+  // sees the output where the production wait would leave it; +hp_scale=R
+  // speeds the high-pass up R times (R far below 1 holds it, for sweeps);
+  // +phase_b=X starts path b X of a period after path a
   string params_file;
   real hp_scale = 1.0;
+  real hp_skip_s = 0.0;
   real phase_b = 0.0;
 
   function automatic void fail(input string text);
@@ -72,6 +76,7 @@ module lade_model_core (
 
     if (!$value$plusargs("params=%s", params_file)) fail("no +params=FILE");
     void'($value$plusargs("hp_scale=%f", hp_scale));
+    void'($value$plusargs("hp_skip_s=%f", hp_skip_s));
     void'($value$plusargs("phase_b=%f", phase_b));
     fd = $fopen(params_file, "r");
     if (fd == 0) fail({"cannot open ", params_file});
@@ -143,7 +148,7 @@ module lade_model_core (
     for (int k = 0; k < 64; k++)
       if (dac_p[k] < 0.0 || dac_n[k] < 0.0) fail($sformatf("dac code %0d missing", k));
     if (gain <= 0.0 || fhp <= 0.0 || tau_cl <= 0.0 || q_a <= 0.0 || q_b <= 0.0 || t_a < 0.0
-        || t_b < 0.0 || coupling < 0.0 || noise_step <= 0.0 || hp_scale <= 0.0)
+        || t_b < 0.0 || coupling < 0.0 || noise_step <= 0.0 || hp_scale <= 0.0 || hp_skip_s < 0.0)
       fail("a parameter is out of its range");
   endtask
 
@@ -235,7 +240,10 @@ module lade_model_core (
       w += (electrode() - w) * settle;
       offset += (vos_open - offset) * settle;
     end
-    if (was_init && !init) init_opened_at = now_s();
+    if (was_init && !init) begin
+      init_opened_at = now_s();
+      offset = vos_open + (offset - vos_open) * $exp(-hp_skip_s / tau_hp);
+    end
     was_init = init;
 
     target = offset - gain * (electrode() - w);

@@ -4,8 +4,9 @@
 // we count both converter streams and walk the 6-bit trim code from 32 in steps
 // of 16 down to 1. Then init opens, and after a wait of a few high-pass time
 // constants the chosen code and the neighbour that its own count points to are
-// counted over two long windows in use, and the smaller count difference wins.
-// Only then does short open, done rise and the module stop its own clock.
+// counted over long windows in use; while a neighbour's count keeps the sign and
+// shrinks, we step on (EXTRA_STEPS at most), and the smallest count wins. Only
+// then does short open, done rise and the module stop its own clock.
 module lade_cal #(
     parameter int SETTLE       = 2048,
     // A count read through the synchroniser is off by up to 1.25, so each
@@ -19,7 +20,8 @@ module lade_cal #(
     parameter int HP_WAIT      = 4000000,
     parameter int FINAL_WINDOW = 400000,
     parameter int SHORT_WAIT   = 64,
-    parameter int TIMEOUT      = 16
+    parameter int TIMEOUT      = 16,
+    parameter int EXTRA_STEPS  = 2
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -110,7 +112,7 @@ module lade_cal #(
   assign edge_n = sync_n[2] ^ sync_n[1];
 
   // window bookkeeping
-  // phase 0 to 4 are the search steps, 5 the chosen code in use, 6 its neighbour
+  // phase 0 to 4 are the search steps, 5 the chosen code in use, 6 a neighbour
   state_t                 state;
   logic   [         2:0]  phase;
   logic   [      TW-1:0]  timer;
@@ -118,6 +120,7 @@ module lade_cal #(
   logic signed [DW-1:0]   difference_next;
   logic signed [DW-1:0]   chosen_difference;
   logic   [         5:0]  chosen;
+  logic   [         1:0]  extra;
   logic   [      TW-1:0]  window_length;
   logic                   window_opens;
   logic                   window_closes;
@@ -161,11 +164,12 @@ module lade_cal #(
     return (value < 0) ? -value : value;
   endfunction
 
-  // The neighbour lies on the side that the chosen code's own window points
-  // to. Without one (a zero count, or the end of the range) the chosen code
-  // stands and the second window is skipped.
+  // The neighbour lies on the side that the window just closed points to.
+  // Without one (a zero count, or the end of the range) the code stands and no
+  // further window is counted.
   logic       neighbour_exists;
   logic [5:0] neighbour;
+  logic       walk_on;
 
   always_comb begin
     neighbour_exists = 1'b0;
@@ -179,6 +183,13 @@ module lade_cal #(
     end
   end
 
+  // A neighbour whose count keeps the chosen code's sign and is smaller has
+  // the zero still beyond it, for instance after a search step that went the
+  // wrong way on a count near zero, so the final stage steps on.
+  assign walk_on = neighbour_exists && extra < 2'(EXTRA_STEPS)
+                && ((difference_next > 0) == (chosen_difference > 0))
+                && magnitude(difference_next) < magnitude(chosen_difference);
+
   // sequencer
   always_ff @(posedge gated_clk or negedge reset_n) begin
     if (!reset_n) begin
@@ -188,6 +199,7 @@ module lade_cal #(
       difference        <= '0;
       chosen_difference <= '0;
       chosen            <= 6'd32;
+      extra             <= '0;
       init              <= 1'b1;
       short             <= 1'b1;
       trim              <= 6'd32;
@@ -234,6 +246,12 @@ module lade_cal #(
               chosen_difference <= difference_next;
               if (neighbour_exists) trim <= neighbour;
               else state <= RELEASE;
+            end else if (walk_on) begin
+              chosen            <= trim;
+              chosen_difference <= difference_next;
+              trim              <= neighbour;
+              extra             <= extra + 1'b1;
+              phase             <= phase;
             end else begin
               // a tie keeps the chosen code
               if (!(magnitude(difference_next) < magnitude(chosen_difference))) trim <= chosen;

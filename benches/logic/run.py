@@ -20,8 +20,8 @@ SETTLE = {"logic": 64, "shortwait": 2048, "production": 2048}
 SEARCH_WINDOWS = (4000, 4000, 4000, 6000, 12000)
 SHORT_WAIT = 64
 # The short-wait builds wait 4096 clocks instead of 4e6, and the model's
-# high-pass runs faster by the same ratio.
-HP_SCALE = 4e6 / 4096
+# high-pass settles, when init opens, as far as the production wait would take it.
+HP_SKIP_S = (4000000 - 4096) * 250e-9
 HP_WAIT = {"logic": 4096, "shortwait": 4096, "production": 4000000}
 FINAL_WINDOW = {"logic": 12000, "shortwait": 400000, "production": 400000}
 
@@ -127,12 +127,12 @@ def case_list(run_dir):
     for zero in (10.3, 10.7, 31.3, 31.7, 52.3, 52.7):
         for slope in SLOPES:
             cases.append(Case(f"final z={zero} {slope}", "shortwait", CASES / f"{slope}.par", zero,
-                              arguments={"phase_b": 0.6, "hp_scale": HP_SCALE}))
+                              arguments={"phase_b": 0.6, "hp_skip_s": HP_SKIP_S}))
 
     # mains ripple at the transconductor input, 100 times larger in use
     for hertz in (50.0, 60.0):
         cases.append(Case(f"ripple {hertz:g} Hz", "shortwait", CASES / "ff_hot.par", 27.3,
-                          arguments={"phase_b": 0.2, "hp_scale": HP_SCALE, "ripple_mv": 0.5,
+                          arguments={"phase_b": 0.2, "hp_skip_s": HP_SKIP_S, "ripple_mv": 0.5,
                                      "ripple_hz": hertz}))
 
     # a stream that stops anywhere must still end in done
@@ -155,14 +155,21 @@ def case_list(run_dir):
     for shift in (-0.8, 0.8):
         cases.append(Case(f"in use {shift:+g} codes", "shortwait",
                           shifted_params(CASES / "ff_hot.par", shift, run_dir), 30.2,
-                          arguments={"phase_b": 0.45, "hp_scale": HP_SCALE}))
+                          arguments={"phase_b": 0.45, "hp_skip_s": HP_SKIP_S}))
+
+    # a search step near zero that reads the wrong sign, then a zero in use
+    # almost a code further on: the final stage must step on to reach it
+    for phase in PHASES:
+        cases.append(Case(f"beyond the pair phase={phase}", "shortwait",
+                          shifted_params(CASES / "ss_cold.par", 0.87, run_dir), 57.26,
+                          arguments={"phase_b": phase, "hp_skip_s": HP_SKIP_S}))
 
     # preamplifier noise on: only the two codes around the zero are asked for
     for slope in SLOPES:
         for seed in (11, 12):
             cases.append(Case(f"noise seed={seed} {slope}", "shortwait",
                               noisy_params(CASES / f"{slope}.par", seed, run_dir), 35.4,
-                              expect="pair", arguments={"phase_b": 0.1, "hp_scale": HP_SCALE}))
+                              expect="pair", arguments={"phase_b": 0.1, "hp_skip_s": HP_SKIP_S}))
 
     # the production build, whose wait is 4e6 clocks
     cases.append(Case("production", "production", CASES / "ss_cold.par", 20.3,
@@ -221,8 +228,10 @@ def codes_around_zero(differences):
 def judge_code(expect, kept, differences, window_ms):
     """Problems with the kept code, or an empty list.
 
-    The nearest code must be kept, unless the zero lies within one count of a
-    final window of the midpoint between the two codes around it."""
+    The nearest code must be kept, unless the two codes' count differences
+    lie within 2.5 counts of a final window of each other: each window's count
+    of pulse_n is off by up to 1.25 through the synchroniser, so two windows can
+    trade places inside that band."""
     low, high = codes_around_zero(differences)
     if expect == "done":
         return []
@@ -232,7 +241,7 @@ def judge_code(expect, kept, differences, window_ms):
     if kept == nearest:
         return []
     counts_apart = abs(abs(differences[low]) - abs(differences[high])) * window_ms * 1e-3
-    if kept == other and counts_apart <= 2.0:
+    if kept == other and counts_apart <= 2.5:
         return []
     return [f"kept {kept}, nearest {nearest} ({differences[nearest]:.0f} Hz against "
             f"{differences[other]:.0f} Hz at {other})"]

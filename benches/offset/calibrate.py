@@ -8,10 +8,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 # The short-wait build waits 4096 clocks after init opens instead of 4e6, and
-# the model's high-pass settles faster by the same ratio. The final windows keep
-# their production length of 100 ms, so the noise keeps its production spectrum.
+# the model's high-pass settles at that moment as far as the production wait
+# would take it. The final windows keep their production length of 100 ms, so
+# the noise keeps its production spectrum.
 BUILD = ROOT / "build" / "model" / "shortwait" / "model_top"
-HP_SCALE = 4e6 / 4096
+HP_SKIP_S = (4000000 - 4096) * 250e-9
 FIGURES = ("done", "kept", "done_ms", "residual_mv", "residual_closed_mv", "code_closed")
 
 
@@ -59,7 +60,7 @@ def main(argv):
         print("usage: calibrate.py RUN_DIR", file=sys.stderr)
         return 2
     run_dir = Path(argv[1])
-    result = subprocess.run([str(BUILD), f"+params={run_dir / 'model.par'}", f"+hp_scale={HP_SCALE}"],
+    result = subprocess.run([str(BUILD), f"+params={run_dir / 'model.par'}", f"+hp_skip_s={HP_SKIP_S}"],
                             cwd=run_dir, capture_output=True, text=True)
     (run_dir / "calibrate.log").write_text(result.stdout + result.stderr)
     try:

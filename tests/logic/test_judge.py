@@ -36,11 +36,14 @@ class Judge(unittest.TestCase):
         self.assertEqual(run.judge_code("nearest", 21, line_through(20.7), 100.0), [])
         self.assertNotEqual(run.judge_code("nearest", 20, line_through(20.7), 100.0), [])
 
-    def test_one_count_of_the_midpoint(self):
+    def test_band_about_the_midpoint(self):
         # 0.05 code off the midpoint is 63 Hz of difference between the two codes,
         # 0.19 counts in 3 ms but 6.3 counts in 100 ms
         self.assertEqual(run.judge_code("nearest", 21, line_through(20.45), 3.0), [])
         self.assertNotEqual(run.judge_code("nearest", 21, line_through(20.45), 100.0), [])
+        # 0.3 code off is 378 Hz, 1.1 counts in 3 ms (inside 2.5) but 3.8 in 10 ms
+        self.assertEqual(run.judge_code("nearest", 21, line_through(20.2), 3.0), [])
+        self.assertNotEqual(run.judge_code("nearest", 21, line_through(20.2), 10.0), [])
 
     def test_two_steps_off_always_fails(self):
         self.assertNotEqual(run.judge_code("nearest", 22, line_through(20.5), 3.0), [])
