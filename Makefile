@@ -5,6 +5,7 @@ CONFIG := signoff/lade.toml
 OUT := build/signoff
 
 include mk/logic.mk
+include mk/pathdrift.mk
 
 .PHONY: all build channel layout layout-plot test test-signoff test-scripts test-sweeps pending plots clean crossings overload
 

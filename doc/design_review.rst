@@ -706,3 +706,102 @@ read through the synchroniser is off by up to 1.25, so a zero 17.5 codes
 away read as none and was never reached. The search windows are now 1, 1,
 1, 1.5 and 3 ms (failure note "logic: the search lost codes at the
 ss_cold count slope").
+
+
+Review of the changed calibration
+---------------------------------
+
+The search windows, the release order, the short builds, the model runs
+in Verilator and the channel's back end (doc/plan_changes.md, the sections
+of those names) were read by one fresh reviewer with only the
+specification and the plan, who worked every count reading of the search
+and the final pair on a grid of zero positions with short scripts. Z1 to
+Z9 are that reading. The reviewer did not read the RTL, the benches or the
+records.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 26 33
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - Z1
+     - The out-side gate of the element is released only once short is,
+       so during the final pair the element is the x-side device alone,
+       with twice the conductance it has after done, and the share of the
+       OTA offset that reaches the output is about half its value in use.
+       At ff_hot with a 1.0 mV OTA offset the final pair keeps code 40 and
+       the zero after done lies at 40.91 (0.77 mV).
+     - high
+     - The offset bench measures the output in the final pair's state
+       (init open, short asserted) as well, the model holds that level
+       during the final pair and the residual is judged after done. The
+       release of the out-side gate with init is not made yet.
+     - ``offset`` (row residual, judged after done).
+   * - Z2
+     - A search window whose true count is within 0.25 of zero can read
+       the opposite sign, and with the init difference the zero in use can
+       then lie beyond the chosen code's neighbour: zero 56.39, +0.87 of a
+       code in use, kept 56 against 57.26 (1.07 mV).
+     - high
+     - The final stage steps on while a neighbour's count keeps the sign
+       and shrinks, up to two more windows (EXTRA_STEPS).
+     - ``logic`` (the case "beyond the pair" at eight phases of pulse_n).
+   * - Z3
+     - In the channel bench's 5 µs windows the 0.3 V offset holds 1.01 to
+       1.23 counts at ss_cold, below the synchroniser's error of 1.25, so
+       a window can read zero and skip its step.
+     - medium
+     - The channel build's windows are 28 clocks (7 µs), at least 1.42
+       counts; its waits are 16 clocks, so done still comes before the
+       bench removes the offset.
+     - ``channel`` at every corner (row channel_code, the code after every
+       window in its log; row channel_done).
+   * - Z4
+     - The neighbour of code 63 with the zero above it is code 64.
+     - medium
+     - No fault in the RTL: at either end of the range the neighbour
+       window is skipped and the code stands.
+     - ``logic`` (the search cases with the zero beyond either end, and
+       the cases far beyond the range).
+   * - Z5
+     - A short-wait build with a faster high-pass settles fully, while the
+       production wait of 1 s is only 1.3 time constants at a 0.2 Hz
+       corner, so 27% of the init difference is still there in the final
+       windows.
+     - medium
+     - The model no longer speeds up its high-pass: when init opens it
+       moves the output as far as the production wait would (hp_skip_s),
+       and settles at the corner's own fhp after that. Mains ripple is
+       added after the high-pass.
+     - ``offset`` and ``logic`` (the short-wait cases).
+   * - Z6
+     - Verilator's and Icarus's random generators differ, so noisy cases
+       cannot match between the two.
+     - medium
+     - No fault in the benches: the model's noise is a list of samples in
+       its parameter file, and the three cases run in both simulators are
+       noise-free.
+     - ``logic`` (the Icarus cases).
+   * - Z7
+     - A tolerance of one count about the midpoint is tighter than two
+       windows, each off by up to 1.25 counts, can resolve.
+     - low
+     - The logic bench accepts the other code of the pair only when the
+       two codes' counts lie within 2.5 counts of each other.
+     - ``logic``.
+   * - Z8
+     - At 10 s of CPU a simulated µs the channel bench needs about 26 CPU
+       minutes a corner.
+     - medium
+     - No fault as measured: the channel bench took about 12 minutes at
+       tt on a loaded machine; CI's CPU total is printed at its end.
+     - ``.ci/run`` (CPU total).
+   * - Z9
+     - The calibration time could be read from a short-wait build.
+     - low
+     - cal_time_ms comes from the production build.
+     - ``model`` (row cal_time).

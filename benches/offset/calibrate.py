@@ -2,6 +2,8 @@
 """Calibrates one offset sample on the channel model and prints its residual in use."""
 
 import math
+import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -13,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[2]
 # the noise keeps its production spectrum.
 BUILD = ROOT / "build" / "model" / "shortwait" / "model_top"
 HP_SKIP_S = (4000000 - 4096) * 250e-9
+PULL = ROOT / "benches" / "phase_pull.inc"
 FIGURES = ("done", "kept", "done_ms", "residual_mv", "residual_closed_mv", "code_closed")
 
 
@@ -43,6 +46,27 @@ def parse(text):
     return figures
 
 
+def phase_pull_hz(text, corner):
+    """The corner's phase pull in Hz from the .param line of benches/phase_pull.inc."""
+    found = re.findall(rf"\bpull_khz_{re.escape(corner)}=([-+0-9.eE]+)", text)
+    if len(found) != 1:
+        raise CalibrationError(f"{len(found)} phase pulls for corner {corner!r}")
+    value = float(found[0]) * 1e3
+    if not math.isfinite(value) or value < 0:
+        raise CalibrationError(f"phase pull {found[0]} kHz at {corner}")
+    return value
+
+
+def with_coupling(parameters, coupling_hz):
+    """The parameter file with its coupling line set, which must stand exactly once."""
+    lines = parameters.splitlines()
+    places = [k for k, line in enumerate(lines) if line.split()[:1] == ["coupling"]]
+    if len(places) != 1:
+        raise CalibrationError(f"{len(places)} coupling lines in the parameter file")
+    lines[places[0]] = f"coupling {coupling_hz:.6g}"
+    return "\n".join(lines) + "\n"
+
+
 def report(figures):
     """The lines that signoff reads. The row judges the residual's size."""
     return [
@@ -60,14 +84,17 @@ def main(argv):
         print("usage: calibrate.py RUN_DIR", file=sys.stderr)
         return 2
     run_dir = Path(argv[1])
-    result = subprocess.run([str(BUILD), f"+params={run_dir / 'model.par'}", f"+hp_skip_s={HP_SKIP_S}"],
-                            cwd=run_dir, capture_output=True, text=True)
-    (run_dir / "calibrate.log").write_text(result.stdout + result.stderr)
     try:
+        coupling_hz = phase_pull_hz(PULL.read_text(), os.environ.get("SIGNOFF_CORNER", ""))
+        (run_dir / "model_pull.par").write_text(with_coupling((run_dir / "model.par").read_text(),
+                                                              coupling_hz))
+        result = subprocess.run([str(BUILD), f"+params={run_dir / 'model_pull.par'}",
+                                 f"+hp_skip_s={HP_SKIP_S}"], cwd=run_dir, capture_output=True, text=True)
+        (run_dir / "calibrate.log").write_text(result.stdout + result.stderr)
         if result.returncode != 0:
             raise CalibrationError(f"the model exited with {result.returncode}")
-        lines = report(parse(result.stdout))
-    except CalibrationError as error:
+        lines = report(parse(result.stdout)) + [f"coupling_hz = {coupling_hz:.6g}"]
+    except (CalibrationError, OSError) as error:
         print(f"offset: calibration: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

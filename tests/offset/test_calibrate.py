@@ -57,5 +57,30 @@ class Calibration(unittest.TestCase):
             calibrate.parse(OUTPUT + "residual_outside_table = 1\n")
 
 
+PULL = ".param pull_khz_tt=1.6 pull_khz_ss_cold=2.4 pull_khz_ff_hot=1.75\n"
+
+
+class PhasePull(unittest.TestCase):
+    def test_each_corner_takes_its_own(self):
+        self.assertAlmostEqual(calibrate.phase_pull_hz(PULL, "tt"), 1600.0)
+        self.assertAlmostEqual(calibrate.phase_pull_hz(PULL, "ss_cold"), 2400.0)
+        self.assertAlmostEqual(calibrate.phase_pull_hz(PULL, "ff_hot"), 1750.0)
+
+    def test_unknown_or_garbled_corner_fails(self):
+        with self.assertRaises(calibrate.CalibrationError):
+            calibrate.phase_pull_hz(PULL, "nokit_corner")
+        with self.assertRaises(calibrate.CalibrationError):
+            calibrate.phase_pull_hz(PULL.replace("1.6", "-1.6"), "tt")
+
+    def test_coupling_line_is_replaced_once(self):
+        text = calibrate.with_coupling("gain 100\ncoupling 0\nkick 0\n", 1600.0)
+        self.assertIn("coupling 1600\n", text)
+        self.assertNotIn("coupling 0\n", text)
+        with self.assertRaises(calibrate.CalibrationError):
+            calibrate.with_coupling("gain 100\n", 1600.0)
+        with self.assertRaises(calibrate.CalibrationError):
+            calibrate.with_coupling("coupling 0\ncoupling 0\n", 1600.0)
+
+
 if __name__ == "__main__":
     unittest.main()
