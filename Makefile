@@ -6,6 +6,7 @@ OUT := build/signoff
 
 include mk/logic.mk
 include mk/pathdrift.mk
+include mk/model.mk
 
 .PHONY: all build channel layout layout-plot test test-signoff test-scripts test-sweeps pending plots clean crossings overload
 

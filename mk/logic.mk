@@ -7,7 +7,7 @@ LOGIC_RTL := rtl/lade_cal.sv
 LOGIC_IVERILOG := iverilog -g2012 -Wall -Wno-timescale
 LOGIC_BUILD := build/logic
 
-.PHONY: cosim model-builds rtl-synth
+.PHONY: cosim model-builds residual-builds residual rtl-synth
 
 # d_cosim images for circuits/lade_logic.spice, each named by the bench that
 # loads it: 17.5 us windows for logic_smoke; 7 us windows, a 2 us settle and
@@ -34,6 +34,18 @@ model-builds: $(foreach variant,$(MODEL_VARIANTS),build/model/$(variant)/model_t
 build/model/production/model_top: MODEL_PARAMETERS :=
 build/model/shortwait/model_top: MODEL_PARAMETERS := -GHP_WAIT=4096
 build/model/logic/model_top: MODEL_PARAMETERS := -GSETTLE=64 -GHP_WAIT=4096 -GFINAL_WINDOW=12000
+# Outside CI: the residual's attempts, each sample of the last full run
+# (make test) calibrated again with each attempt's build, recorded in
+# doc/residual.md.
+OFFSET_RUN ?= build/signoff/lade/spec/offset
+build/model/attempt-nostep/model_top: MODEL_PARAMETERS := -GHP_WAIT=4096 -GEXTRA_STEPS=0
+build/model/attempt-long/model_top: MODEL_PARAMETERS := -GHP_WAIT=4096 -GFINAL_WINDOW=1200000
+
+residual-builds: build/model/attempt-nostep/model_top build/model/attempt-long/model_top
+
+residual: model-builds residual-builds
+	python3 sweeps/residual_attempts.py $(OFFSET_RUN)
+
 build/model/%/model_top: $(MODEL_SOURCES) mk/logic.mk
 	@mkdir -p $(@D)
 	$(MODEL_VERILATOR) $(MODEL_PARAMETERS) -Mdir $(@D)/obj -o ../model_top $(MODEL_SOURCES) > $(@D)/verilator.log 2>&1 || { cat $(@D)/verilator.log; exit 1; }

@@ -25,7 +25,7 @@ module lade_model_core (
   localparam int NOISE_SAMPLES = 65536;
 
   // parameters of the corner
-  real gain, fhp, tau_cl, vos_closed, vos_open, kick, coupling;
+  real gain, fhp, tau_cl, vos_closed, vos_open, vos_final, kick, coupling;
   real q_a, t_a, q_b, t_b;
   real gm_v[GM_POINTS], gm_p[GM_POINTS], gm_n[GM_POINTS];
   int gm_count;
@@ -73,6 +73,7 @@ module lade_model_core (
     string key, rest;
     real a, b, c;
     bit seen[SCALARS];
+    bit final_seen;
 
     if (!$value$plusargs("params=%s", params_file)) fail("no +params=FILE");
     void'($value$plusargs("hp_scale=%f", hp_scale));
@@ -83,6 +84,7 @@ module lade_model_core (
     gm_count = 0;
     noise_count = 0;
     for (int k = 0; k < SCALARS; k++) seen[k] = 1'b0;
+    final_seen = 1'b0;
     for (int k = 0; k < 64; k++) begin
       dac_p[k] = -1.0;
       dac_n[k] = -1.0;
@@ -98,6 +100,10 @@ module lade_model_core (
 
       if (key.substr(0, 0) == "#") begin
         void'($fgets(rest, fd));
+      end else if (key == "vos_final") begin
+        if (final_seen) fail("repeated vos_final");
+        final_seen = 1'b1;
+        if ($fscanf(fd, " %f", vos_final) != 1) fail("no number after vos_final");
       end else if (index >= 8) begin
         if ($fscanf(fd, " %f %f", a, b) != 2) fail({"two numbers wanted after ", key});
         if (index == 8) begin
@@ -144,6 +150,8 @@ module lade_model_core (
     $fclose(fd);
 
     for (int k = 0; k < 10; k++) if (!seen[k]) fail({"no ", scalar_name(k)});
+    // the final pair's state (init open, short asserted) where it was measured
+    if (!final_seen) vos_final = vos_open;
     if (gm_count < 5) fail("fewer than 5 gm points");
     for (int k = 0; k < 64; k++)
       if (dac_p[k] < 0.0 || dac_n[k] < 0.0) fail($sformatf("dac code %0d missing", k));
@@ -203,9 +211,10 @@ module lade_model_core (
 
   // preamplifier state
   // w is the electrode level that x has followed (its high-pass memory), and
-  // offset the output's offset, which moves from vos_closed to vos_open with
-  // the high-pass time constant once init opens. lagged is the output after
-  // the closed loop's own time constant.
+  // offset the output's offset, which moves from vos_closed with the high-pass
+  // time constant once init opens: to vos_final while short is still asserted
+  // (the element's out-side gate is still held), then to vos_open. lagged is
+  // the output after the closed loop's own time constant.
   real w, offset, lagged;
   real last_update, init_opened_at;
   real last_rate_a, last_rate_b;
@@ -227,22 +236,23 @@ module lade_model_core (
   endfunction
 
   function automatic real amp();
-    real dt, tau_hp, settle, target;
+    real dt, tau_hp, settle, target, in_use;
     dt = now_s() - last_update;
     last_update = now_s();
     tau_hp = 1.0 / (2.0 * PI * fhp * hp_scale);
 
+    in_use = short ? vos_final : vos_open;
     if (was_init) begin
       w = electrode();
       offset = vos_closed;
     end else begin
       settle = 1.0 - $exp(-dt / tau_hp);
       w += (electrode() - w) * settle;
-      offset += (vos_open - offset) * settle;
+      offset += (in_use - offset) * settle;
     end
     if (was_init && !init) begin
       init_opened_at = now_s();
-      offset = vos_open + (offset - vos_open) * $exp(-hp_skip_s / tau_hp);
+      offset = in_use + (offset - in_use) * $exp(-hp_skip_s / tau_hp);
     end
     was_init = init;
 
@@ -327,7 +337,8 @@ module lade_model #(
     parameter int WINDOW4      = 12000,
     parameter int HP_WAIT      = 4000000,
     parameter int FINAL_WINDOW = 400000,
-    parameter int SHORT_WAIT   = 64
+    parameter int SHORT_WAIT   = 64,
+    parameter int EXTRA_STEPS  = 2
 ) (
     input  real  in,
     input  real  vref,
@@ -366,7 +377,8 @@ module lade_model #(
       .WINDOW4(WINDOW4),
       .HP_WAIT(HP_WAIT),
       .FINAL_WINDOW(FINAL_WINDOW),
-      .SHORT_WAIT(SHORT_WAIT)
+      .SHORT_WAIT(SHORT_WAIT),
+      .EXTRA_STEPS(EXTRA_STEPS)
   ) calibration (
       .clk(clk),
       .rst_n(rst_n),

@@ -13,7 +13,8 @@ module model_top #(
     parameter int WINDOW4      = 12000,
     parameter int HP_WAIT      = 4000000,
     parameter int FINAL_WINDOW = 400000,
-    parameter int SHORT_WAIT   = 64
+    parameter int SHORT_WAIT   = 64,
+    parameter int EXTRA_STEPS  = 2
 );
 
   localparam real CLOCK_NS = 250.0;
@@ -35,7 +36,8 @@ module model_top #(
       .WINDOW4(WINDOW4),
       .HP_WAIT(HP_WAIT),
       .FINAL_WINDOW(FINAL_WINDOW),
-      .SHORT_WAIT(SHORT_WAIT)
+      .SHORT_WAIT(SHORT_WAIT),
+      .EXTRA_STEPS(EXTRA_STEPS)
   ) channel (
       .in(in),
       .vref(VREF),

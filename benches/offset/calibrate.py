@@ -79,21 +79,28 @@ def report(figures):
     ]
 
 
+def calibrate(run_dir, corner, build=BUILD, work_dir=None):
+    """Calibrates the sample whose model.par lies in run_dir, with the corner's
+    phase pull, in work_dir (run_dir by default); returns the model's figures."""
+    work_dir = Path(work_dir or run_dir)
+    coupling_hz = phase_pull_hz(PULL.read_text(), corner)
+    parameters = work_dir / "model_pull.par"
+    parameters.write_text(with_coupling((Path(run_dir) / "model.par").read_text(), coupling_hz))
+    result = subprocess.run([str(build), f"+params={parameters}", f"+hp_skip_s={HP_SKIP_S}"],
+                            cwd=work_dir, capture_output=True, text=True)
+    (work_dir / "calibrate.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise CalibrationError(f"the model exited with {result.returncode}")
+    return dict(parse(result.stdout), coupling_hz=coupling_hz)
+
+
 def main(argv):
     if len(argv) != 2:
         print("usage: calibrate.py RUN_DIR", file=sys.stderr)
         return 2
-    run_dir = Path(argv[1])
     try:
-        coupling_hz = phase_pull_hz(PULL.read_text(), os.environ.get("SIGNOFF_CORNER", ""))
-        (run_dir / "model_pull.par").write_text(with_coupling((run_dir / "model.par").read_text(),
-                                                              coupling_hz))
-        result = subprocess.run([str(BUILD), f"+params={run_dir / 'model_pull.par'}",
-                                 f"+hp_skip_s={HP_SKIP_S}"], cwd=run_dir, capture_output=True, text=True)
-        (run_dir / "calibrate.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0:
-            raise CalibrationError(f"the model exited with {result.returncode}")
-        lines = report(parse(result.stdout)) + [f"coupling_hz = {coupling_hz:.6g}"]
+        figures = calibrate(Path(argv[1]), os.environ.get("SIGNOFF_CORNER", ""))
+        lines = report(figures) + [f"coupling_hz = {figures['coupling_hz']:.6g}"]
     except (CalibrationError, OSError) as error:
         print(f"offset: calibration: {error}", file=sys.stderr)
         return 1

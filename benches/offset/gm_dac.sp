@@ -13,7 +13,9 @@ xldo b_ota b_ota vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=
 xlda b_ifa b_ifa 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xldb b_ifb b_ifb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* transconductor, inp on vref as in the channel, inn swept
+* transconductor, inp on vref as in the channel, inn swept gm_span each side
+.param gm_span=0.1
+.csparam gm_span={gm_span}
 vinp inp 0 {vref}
 vinn inn 0 {vref}
 xgm inp inn ga gb vdd 0 b_gm lade_gm
@@ -49,8 +51,8 @@ set vsupply = "$&vsupply"
 echo "offset bias $curplot $&v(vdd) $&v(inp) $&v(b_gm) $&v(b_dac)"
 
 * sink currents out of outp and outn over inn
-let sweep_low = vreference - 0.1
-let sweep_high = vreference + 0.1
+let sweep_low = vreference - gm_span
+let sweep_high = vreference + gm_span
 set sweep_low = "$&sweep_low"
 set sweep_high = "$&sweep_high"
 dc vinn $sweep_low $sweep_high 0.01

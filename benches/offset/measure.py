@@ -159,13 +159,13 @@ def null_level(volts, currents):
     return crossings[0]
 
 
-def gm_table(volts, sinks, centre):
+def gm_table(volts, sinks, centre, span=GM_TABLE_SPAN):
     """Rows of v = inn - inp, i_p, i_n for the model, checked for span and sign."""
     if len(volts) < GM_TABLE_POINTS:
         raise MeasureError(f"{len(volts)} transconductor points, not at least {GM_TABLE_POINTS}")
     if any(b <= a for a, b in zip(volts, volts[1:])):
         raise MeasureError("the transconductor sweep does not ascend")
-    if volts[0] > centre - GM_TABLE_SPAN + 1e-6 or volts[-1] < centre + GM_TABLE_SPAN - 1e-6:
+    if volts[0] > centre - span + 1e-6 or volts[-1] < centre + span - 1e-6:
         raise MeasureError(f"the transconductor sweep covers {volts[0]} to {volts[-1]} V only")
     for i_p, i_n in sinks:
         if i_p <= 0 or i_n <= 0:
@@ -320,7 +320,7 @@ def ota_part(run_dir):
     }
 
 
-def gm_dac_part(run_dir):
+def gm_dac_part(run_dir, gm_span=GM_TABLE_SPAN):
     log_name = "gm_dac.log"
     plots = []
     bias = None
@@ -359,7 +359,7 @@ def gm_dac_part(run_dir):
     if not GM_RANGE[0] <= gm <= GM_RANGE[1]:
         raise MeasureError(f"{log_name}: Gm of {gm * 1e6:.3f} uS")
     gm_mv = 1000 * (vref - null_level(volts, currents))
-    table = gm_table(volts, [(row[1], row[3]) for row in rows], vref)
+    table = gm_table(volts, [(row[1], row[3]) for row in rows], vref, gm_span)
 
     bit_rows = read_columns(run_dir / "dac_bits.txt", 6)
     if [int(row[1]) for row in bit_rows] != dac_codes:
@@ -377,11 +377,12 @@ def paths_part(run_dir):
     return read_columns(run_dir / "paths_pulses.txt", 8), vdd
 
 
-def figures(run_dir):
-    """Printed figures and the model's parameters."""
+def figures(run_dir, gm_span=GM_TABLE_SPAN):
+    """Printed figures and the model's parameters, the transconductor's table
+    reaching gm_span each side of vref."""
     run_dir = Path(run_dir)
     preamp = ota_part(run_dir)
-    gm, gm_mv, gm_rows, dac = gm_dac_part(run_dir)
+    gm, gm_mv, gm_rows, dac = gm_dac_part(run_dir, gm_span)
     pulse_rows, vdd = paths_part(run_dir)
     rate_diff, slope = paths_result(pulse_rows, vdd)
     rates, low, high = path_rates(pulse_rows, vdd)

@@ -3,8 +3,9 @@
 .include @HEADER@
 .include @NETLIST@
 
-* sinks of 0.5 uA, then 10% more from tstep on, for the rate slope
-.param isink0=0.5u isink1=0.55u tstep=8u
+* sinks of 0.5 uA, then 10% more from tstep to tstop, for the rate slope
+.param isink0=0.5u isink1=0.55u tstep=8u tstop=14u
+.csparam t_stop={tstop}
 
 * supply and bias, a return for each path
 vdd vdd 0 {vdd}
@@ -31,6 +32,13 @@ cw_b_ifb b_ifb 0 20f
 cw_vth_a vth_a 0 20f
 cw_vth_b vth_b 0 20f
 
+* In the channel each integrator also carries the output capacitance of the
+* transconductor and the DAC, which the sinks here lack. c_sink_a and c_sink_b
+* add it where a bench has measured it, and none by default.
+.param c_sink_a=0 c_sink_b=0
+csink_a ia 0 {c_sink_a}
+csink_b ib 0 {c_sink_b}
+
 * equal sinks through cascodes, as the transconductor's outputs
 vcas cas_gate 0 1.0
 xcasa ia cas_gate sa 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -46,7 +54,7 @@ isinkb sb_m 0 pwl(0 {isink0} {tstep} {isink0} {tstep+10n} {isink1})
 .control
 set num_threads=1
 save v(pulse_p) v(pulse_n) v(vdd) i(vma) i(vmb)
-tran 1n 14u 0 1n
+tran 1n $&t_stop 0 1n
 let vsupply = v(vdd)[0]
 echo "offset paths $curplot $&vsupply"
 wrdata paths_pulses.txt v(pulse_p) v(pulse_n) i(vma) i(vmb)
