@@ -291,19 +291,20 @@ def ota_part(run_dir):
     states = {}
     plots = []
     for line in fields:
-        if len(line) == 4 and line[0] in ("closed", "open"):
+        if len(line) == 4 and line[0] in ("closed", "final", "open"):
             states[line[0]] = (number(line[2], log_name), number(line[3], log_name))
         elif len(line) == 2 and line[0] in ("ac", "noise"):
             states[line[0]] = None
         else:
             raise MeasureError(f"{log_name}: unexpected line {line}")
         plots.append(line[1])
-    if set(states) != {"closed", "open", "ac", "noise"} or len(fields) != 4:
+    if set(states) != {"closed", "final", "open", "ac", "noise"} or len(fields) != 5:
         raise MeasureError(f"{log_name}: analyses found: {[line[0] for line in fields]}")
     check_plots(plots, log_name)
     # The bias tree does not see init, so a moved bias level means a false operating point.
-    if abs(states["open"][1] - states["closed"][1]) > 0.05:
-        raise MeasureError(f"{log_name}: b_ota moved between the two operating points")
+    for state in ("final", "open"):
+        if abs(states[state][1] - states["closed"][1]) > 0.05:
+            raise MeasureError(f"{log_name}: b_ota moved between the operating points")
 
     gain, lower, upper = preamp_response(read_columns(run_dir / "ota_ac.txt", 3))
     try:
@@ -312,6 +313,7 @@ def ota_part(run_dir):
         raise MeasureError(str(error)) from None
     return {
         "closed_mv": states["closed"][0],
+        "final_mv": states["final"][0],
         "open_mv": states["open"][0],
         "gain": gain,
         "fhp": lower,
@@ -421,6 +423,7 @@ def figures(run_dir, gm_span=GM_TABLE_SPAN):
         "fhp": preamp["fhp"],
         "tau_cl": 1 / (2 * math.pi * preamp["fcl"]),
         "vos_closed": preamp["closed_mv"] / 1000,
+        "vos_final": preamp["final_mv"] / 1000,
         "vos_open": preamp["open_mv"] / 1000,
         "kick": KICK,
         "coupling": COUPLING,
@@ -442,7 +445,7 @@ def write_parameters(path, parameters, corner, sample):
         raise MeasureError(str(error)) from None
 
     lines = [f"# lade_chan parameters, {corner}, sample {sample or 'nominal'}"]
-    for key in ("gain", "fhp", "tau_cl", "vos_closed", "vos_open", "kick", "coupling"):
+    for key in ("gain", "fhp", "tau_cl", "vos_closed", "vos_final", "vos_open", "kick", "coupling"):
         lines.append(f"{key} {parameters[key]:.9g}")
     for key in ("path_a", "path_b"):
         charge, dead_time = parameters[key]

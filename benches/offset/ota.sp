@@ -53,8 +53,15 @@ let amp_mv = 1000 * (v(amp) - v(vref))
 let b_ota_mv = 1000 * (v(b_ota) - v(vdd))
 echo "offset closed $curplot $&amp_mv $&b_ota_mv"
 
-* in use: both open, x held by the pseudo-resistor and its junction alone
+* final pair: init open, short still asserted, so the element's out-side gate
+* is still held on and x hangs on the x-side device alone
 alter vinit dc = 0
+op
+let amp_mv = 1000 * (v(amp) - v(vref))
+let b_ota_mv = 1000 * (v(b_ota) - v(vdd))
+echo "offset final $curplot $&amp_mv $&b_ota_mv"
+
+* in use: both open, x held by the pseudo-resistor and its junction alone
 alter vshort dc = 0
 op
 let amp_mv = 1000 * (v(amp) - v(vref))

@@ -24,10 +24,24 @@ run_deck() {
 # one deck a part, each with its own bias tree, all on the sample's models and seed
 # gm_dac.sp appends to dac_bits.txt, so a file left from an earlier run must go.
 rm -f dac_bits.txt model.par
-for part in ota gm_dac paths; do
-  sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" "$bench/$part.sp" > "$part.sp"
+for part in ota gm_dac sinks paths; do
+  source_deck="$bench/$part.sp"
+  [ "$part" = sinks ] && source_deck="$root/benches/model/sinks.sp"
+  sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" "$source_deck" > "$part.sp"
+done
+for part in ota gm_dac sinks; do
   run_deck "$part"
 done
+
+# The paths run with the output capacitance that the transconductor and the
+# DAC hang on each integrator, so the model's Q is that of the channel.
+read -r c_sink_a c_sink_b <<< "$(python3 "$root/benches/model/compare.py" sinks "$SIGNOFF_DIR")"
+sed -i "s|^\.param c_sink_a=0 c_sink_b=0\$|.param c_sink_a=$c_sink_a c_sink_b=$c_sink_b|" paths.sp
+if ! grep -q "^\.param c_sink_a=$c_sink_a c_sink_b=$c_sink_b\$" paths.sp; then
+  echo "offset: paths.sp has no line .param c_sink_a=0 c_sink_b=0" >&2
+  exit 1
+fi
+run_deck paths
 
 # With init open, x and mid hang on femtoamps, and at some samples no stepping
 # finds the operating point at 1e-15 S. That deck is run again at 1e-14 S,

@@ -27,7 +27,7 @@ CHARGE_B, DEAD_B = 0.52e-12, 80e-9
 # preamplifier: inverting, high-pass at 0.4 Hz, one pole at 15 kHz
 GAIN, LOWER, UPPER = 100.0, 0.4, 15e3
 
-SCALARS = ("gain", "fhp", "tau_cl", "vos_closed", "vos_open", "kick", "coupling",
+SCALARS = ("gain", "fhp", "tau_cl", "vos_closed", "vos_final", "vos_open", "kick", "coupling",
            "path_a", "path_b", "noise_step")
 
 
@@ -287,11 +287,12 @@ class Noise(unittest.TestCase):
             noise.synthesise(frequencies, densities, 1)
 
 
-def write_run(folder, ota_plots=("op1", "op2", "ac1", "noise1"), open_b_ota=-537.2, white=1e-6):
+def write_run(folder, ota_plots=("op1", "op2", "op3", "ac1", "noise1"), open_b_ota=-537.2, white=1e-6):
     folder = Path(folder)
-    closed, opened, ac, spectrum = ota_plots
+    closed, final, opened, ac, spectrum = ota_plots
     (folder / "ota.log").write_text(
         f"offset closed {closed} -0.9 -537.2\n"
+        f"offset final {final} -0.95 -537.2\n"
         f"offset open {opened} -1.0 {open_b_ota}\n"
         f"offset ac {ac}\n"
         f"offset noise {spectrum}\n")
@@ -365,6 +366,7 @@ class WholeRun(unittest.TestCase):
         self.assertEqual(scalars["kick"], [0.0])
         self.assertEqual(scalars["coupling"], [0.0])
         self.assertAlmostEqual(scalars["vos_closed"][0], -0.9e-3, delta=1e-12)
+        self.assertAlmostEqual(scalars["vos_final"][0], -0.95e-3, delta=1e-12)
         self.assertAlmostEqual(scalars["vos_open"][0], -1.0e-3, delta=1e-12)
         self.assertAlmostEqual(scalars["path_a"][0], CHARGE_A, delta=0.002 * CHARGE_A)
         self.assertAlmostEqual(scalars["path_b"][1], DEAD_B, delta=0.01 * DEAD_B)
@@ -442,11 +444,19 @@ class WholeRun(unittest.TestCase):
                 measure.figures(folder)
 
     def test_reused_plot_fails(self):
-        for plots in (("op1", "op1", "ac1", "noise1"), ("op1", "op2", "ac1", "ac1")):
+        for plots in (("op1", "op1", "op3", "ac1", "noise1"), ("op1", "op2", "op3", "ac1", "ac1")):
             with self.subTest(plots), tempfile.TemporaryDirectory() as folder:
                 write_run(folder, ota_plots=plots)
                 with self.assertRaises(measure.MeasureError):
                     measure.figures(folder)
+
+    def test_missing_final_state_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_run(folder)
+            log = Path(folder) / "ota.log"
+            log.write_text("".join(line + "\n" for line in log.read_text().splitlines() if "final" not in line))
+            with self.assertRaises(measure.MeasureError):
+                measure.figures(folder)
 
     def test_missing_analysis_fails(self):
         with tempfile.TemporaryDirectory() as folder:
