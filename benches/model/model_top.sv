@@ -179,9 +179,12 @@ module model_top #(
     real level_uv, window_us, rate_p, rate_n;
     fd = $fopen(electrode_file, "r");
     if (fd == 0) $fatal(1, "model_top: cannot open %s", electrode_file);
+    // x takes the electrode at rest as its level when init opens
+    in = VREF;
     force channel.trim = 6'd32;
     force channel.init = 1'b0;
     force channel.short = 1'b0;
+    #20000;
     while ($fscanf(fd, " %f %f", level_uv, window_us) == 2) begin
       in = VREF + level_uv * 1e-6;
       measure(100.0, window_us, rate_p, rate_n);
