@@ -59,9 +59,10 @@ vref through calibration (see S1, S2 and S5), and fits its time limit.
      - Three-way steps of 16, 8, 4, 2 and 1 from code 32 (zero holds the
        code), then the chosen code and its neighbour over fresh equal
        windows.
-     - The Icarus self-check of the logic; the ``channel`` bench (logic
-       acting on the transistors). The logic bench around the model and
-       the residual row over 20 seeds do not exist yet.
+     - ``logic`` (zeros 0.5 to 4.5 steps either side of every decision, at
+       the ss_cold and ff_hot count slopes and eight phases of pulse_n); the
+       ``channel`` bench (logic acting on the transistors); ``offset`` (row
+       residual over 20 samples at every corner).
    * - R4
      - One threshold node shared by both comparators is kicked by each
        reset, so the two paths lock and the count difference reads zero
@@ -69,8 +70,9 @@ vref through calibration (see S1, S2 and S5), and fits its time limit.
      - high
      - Separate vth_a and vth_b legs with 2 pF each, separate supply
        returns, cascoded transconductor outputs.
-     - ``pathdrift`` at tt (codes 27 to 37 with the input shorted, rate
-       difference from pulse times, row lock_error_pct).
+     - ``phase_scan`` at every corner (row phase_lock, missed); ``make
+       pathdrift`` at tt outside CI (codes 27 to 37 with the input shorted,
+       pathdrift record).
    * - R5
      - A sourcing PMOS pair at ss_cold leaves its tail 0 to 60 mV, so the
        ±0.4 V linear range is lost on one side.
@@ -98,8 +100,10 @@ vref through calibration (see S1, S2 and S5), and fits its time limit.
        calibration (0.3 V, see S1), so the search must walk the code to 63.
      - ``channel`` at every corner (row channel_code: code 63 kept; the
        code after every window in its log). The walk does not show the
-       order of the trim bus (see S1). The planted swap of pulse_p and
-       pulse_n has not been run yet.
+       order of the trim bus (see S1), which the model bench's chain does
+       (planted fault tests/faults/trim_bus_reversed.patch, row model). The
+       planted swap of pulse_p and pulse_n fails ``polarity`` (row
+       chan_polarity).
    * - R8
      - ngspice drops res_xhigh_po's temperature coefficient, so at 70 C
        silicon has about 10% less resistance and the trim range shrinks.
@@ -115,7 +119,10 @@ vref through calibration (see S1, S2 and S5), and fits its time limit.
      - high
      - The drawn preamplifier gets its layout key and its own
        configuration of kind analog.
-     - None yet: the preamplifier is not drawn.
+     - ``signoff/lade_preamp.toml`` (DRC, LVS and extraction of the drawn
+       core, rows core_gain, core_highpass, core_noise; its layout fault
+       fails lvs); the channel configuration's preamplifier rows run on
+       the extracted core.
    * - R10
      - After calibration a 20 mV electrode step moves x by 14 mV, which
        returns only at I_F/C_B, so the channel is blind for seconds.
@@ -132,11 +139,10 @@ vref through calibration (see S1, S2 and S5), and fits its time limit.
      - high
      - The logic opens init, waits 64 clocks, opens short, waits 64
        clocks, then raises done.
-     - The Icarus self-check (order and waits); ``init_release`` (the
-       release order on the preamplifier). The channel bench now keeps the
-       electrode at vref through calibration (S5), so it no longer holds
-       this case; the preamplifier bench of the release with the electrode
-       at +4 mV during calibration and −4 mV after is not built yet.
+     - ``logic`` (order and waits in every case); ``init_release`` (the
+       release order on the preamplifier); ``preamp_release`` (the
+       electrode at +4 mV during calibration and −4 mV after, row
+       release_peak).
    * - C2
      - With the two devices joined at their sources, the x-side well
        holds x and a diffusion forward-biased by about 0.2 V at 70 C,
@@ -174,8 +180,9 @@ vref through calibration (see S1, S2 and S5), and fits its time limit.
      - high
      - Estimated coupling between the integrator wires and a real supply
        impedance are in the benches.
-     - ``pathdrift`` (5 fF between the paths, bond-wire supply, rate
-       difference at codes 27 to 37).
+     - ``phase_scan`` (5 fF between the paths, rate difference at six
+       starting phases, row phase_lock, listed); ``make pathdrift`` outside
+       CI (bond-wire supply, codes 27 to 37).
 
 Review of the changes
 ---------------------
@@ -408,8 +415,9 @@ calibration RTL, CPU time or the level shifts' drive.
      - low
      - The gain per corner comes from the channel bench; the search's
        residual comes with the model.
-     - ``channel`` (gain per corner); the model's calibration over 20
-       samples is not built.
+     - ``channel`` (gain per corner); ``offset`` (row residual, the
+       model's calibration over 20 samples at every corner, with 100 ms
+       final windows).
    * - T5
      - The larger comparator offset breaks the converter's 3 mV line of
        the offset budget.
@@ -475,7 +483,7 @@ calibration RTL, CPU time or the level shifts' drive.
        each other through the blocks they share.
      - medium
      - Not fixed; the coupling path is not isolated.
-     - ``pathdrift`` (row path_lock, listed).
+     - ``phase_scan`` (row phase_lock, listed); ``make pathdrift``.
    * - F3
      - Magic writes a node's junction area twice for a device whose source
        and drain are both on it, so the extracted charge dummies double x's
@@ -528,10 +536,12 @@ extraction.
        x's strips alone give about 1.2 pS against the element's 2 to 4 pS,
        so the offset in use is not the one calibrated.
      - high
-     - Not fixed. The plan's second calibration pass with init open has to
-       wait several times C_B/g, about 3 s, against the 10 ms of the
-       calibration time row; a straight-gate x cannot lose its strip ends.
-     - ``offset`` (row init_diff, listed at ff_hot).
+     - The final pair is now counted in use after a 1 s wait (W1), so the
+       calibration trims the offset in use; a straight-gate x cannot lose
+       its strip ends, and the calibration time row reports what the wait
+       costs.
+     - ``offset`` (row init_diff, listed at ff_hot; row residual, judged in
+       use).
    * - U3
      - With mid shunted to vref, a step of +0.4 V at the output recovers
        6 to 18 times slower than one of -0.4 V at ff_hot, so a sustained
