@@ -11,12 +11,15 @@ import calibrate  # noqa: E402
 
 LIMIT_MV = 1.0
 CORNERS = ("tt", "ss_cold", "ff_hot")
-# build folder under build/model and what it changes against the design
-ATTEMPTS = {
-    "shortwait": "the design: final pair in use, 100 ms windows, up to two more steps",
-    "attempt-nostep": "no further step after the neighbour (EXTRA_STEPS = 0)",
-    "attempt-long": "final windows of 300 ms (FINAL_WINDOW = 1200000)",
-}
+# build folder under build/model, share of the corner's phase pull, and what
+# the run changes against the design
+ATTEMPTS = (
+    ("shortwait", 1.0, "the design: final pair in use, 100 ms windows, up to two more steps"),
+    ("attempt-nostep", 1.0, "no further step after the neighbour (EXTRA_STEPS = 0)"),
+    ("attempt-long", 1.0, "final windows of 300 ms (FINAL_WINDOW = 1200000)"),
+    ("shortwait", 0.5, "the design with half the phase pull, not a design change"),
+    ("shortwait", 0.0, "the design without the phase pull, not a design change"),
+)
 
 
 def samples(offset_dir):
@@ -57,11 +60,12 @@ def main(argv):
         return 1
     print("| Attempt | Corner | Worst residual (mV) | Sample | Samples over 1 mV |")
     print("|---|---|---|---|---|")
-    for build, meaning in ATTEMPTS.items():
+    for build, pull_share, meaning in ATTEMPTS:
         residuals = []
         for corner, folder in runs:
             with tempfile.TemporaryDirectory() as work:
-                figures = calibrate.calibrate(folder, corner, ROOT / "build" / "model" / build / "model_top", work)
+                figures = calibrate.calibrate(folder, corner, ROOT / "build" / "model" / build / "model_top",
+                                              work, pull_share)
             residuals.append((corner, folder.name, abs(figures["residual_mv"])))
         for corner, (worst, name, over) in summary(residuals).items():
             print(f"| {meaning} | {corner} | {worst:.3f} | {name} | {over} of {sum(r[0] == corner for r in residuals)} |")

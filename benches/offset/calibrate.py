@@ -79,11 +79,12 @@ def report(figures):
     ]
 
 
-def calibrate(run_dir, corner, build=BUILD, work_dir=None):
+def calibrate(run_dir, corner, build=BUILD, work_dir=None, pull_share=1.0):
     """Calibrates the sample whose model.par lies in run_dir, with the corner's
-    phase pull, in work_dir (run_dir by default); returns the model's figures."""
+    phase pull (times pull_share, for what-if runs outside CI), in work_dir
+    (run_dir by default); returns the model's figures."""
     work_dir = Path(work_dir or run_dir)
-    coupling_hz = phase_pull_hz(PULL.read_text(), corner)
+    coupling_hz = pull_share * phase_pull_hz(PULL.read_text(), corner)
     parameters = work_dir / "model_pull.par"
     parameters.write_text(with_coupling((Path(run_dir) / "model.par").read_text(), coupling_hz))
     result = subprocess.run([str(build), f"+params={parameters}", f"+hp_skip_s={HP_SKIP_S}"],

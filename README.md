@@ -23,72 +23,31 @@ LADE is one ECG and EEG read-out channel for a wearable patch SoC on SKY130. An 
 
 ## Results
 
-The tables are spec/table.md of the CI run of 2026-12-21 at commit 9e0aa79 (`bash .ci/run` in a clean clone with an empty HOME, 8 cores, 28.9 minutes of wall time), copied unchanged. That run failed only on a planted fault whose judging row was changed afterwards; the circuits are those of the final commit. The preamplifier is simulated from the netlist extracted from its layout, and the other blocks from their schematics (signoff words every row "on the schematic" while any cell is a schematic). The drawn core's own configuration follows. The model is not built. A row marked not measured or missed is listed with its reason in signoff/pending.
+The tables below come from spec/table.md of the CI run of 2026-12-21 at commit a3c436c (`bash .ci/run` in a clean clone with an empty HOME, 8 cores, 24.4 minutes of wall time). The channel's configuration ended SIGNOFF OPEN with every failing item in signoff/pending, and the drawn core's ended SIGNOFF PASS. The preamplifier is simulated from the netlist extracted from its layout and the other blocks from their schematics; signoff words every row "on the schematic" while any cell is a schematic, so the Source column says what each figure comes from.
 
-The conversion gain comes from the channel bench, which holds every block as transistors with the logic acting. After calibration the electrode is held at 0 mV, +4 mV and -4 mV, and the gain is the change of the rate difference between +4 mV and -4 mV over 8 mV. Each level lasts about four of the preamplifier's closed-loop time constants, so these figures read 1 to 4% low (listed in signoff/pending).
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| Preamplifier gain at 10 Hz | 39 to 41 dB | 39.943 dB | ff_hot | extracted preamplifier | met |
+| High-pass corner | 0.2 to 1 Hz | 0.358 Hz (up to 0.774) | ss_cold | extracted preamplifier | met |
+| Input-referred noise, 1 to 200 Hz | at most 8 uVrms | 2.603 uVrms | ss_cold | extracted preamplifier, .noise | met |
+| Supply rejection at 50 Hz | at least 60 dB | 79.1 dB | ss_cold | extracted preamplifier | met |
+| Trim range above and below zero | at least 20 mV | 26.80 mV | ss_cold | schematic | met |
+| Residual offset after calibration | at most 1 mV | 1.944 mV, 9 of 60 samples outside | ss_cold sample 19 | model, with transistor mismatch | missed, listed |
+| Supply power | at most 30 uW | 17.42 uW | tt | extracted preamplifier and schematics | met |
+| Offset before trim (stretch) | none | -13.8 to 15.3 mV | 60 samples | schematic | reported |
+| Calibration time (stretch) | at most 10 ms | 1208 ms | every corner | model, production build | missed, listed |
+| Conversion nonlinearity over +/-4 mV (stretch) | at most 0.25% | 0.054% | ff_hot | model | met |
+| Conversion gain, typical | 90 to 150 Hz/uV | 92.57 Hz/uV | tt | channel bench, all transistors | met |
+| Conversion gain | 60 to 200 Hz/uV | 73.90 Hz/uV (up to 113.8) | ss_cold | channel bench, all transistors | met |
+| Model against transistors | at most 3% | 0.976% | ff_hot | model and back-end transistors | met |
+| Logic bench failures, cases | 0, at least 8 | 0 of 1168 | | RTL around the model | met |
+| Unknown outputs after reset | 0 | 0 | | RTL in Icarus | met |
+| Routing violations | 0 | 0 | | OpenROAD flow, sky130hd | met |
+| Setup and hold slack, 5% derate | at least 0 ns | 122.06 ns, 0.211 ns | ss_n40C_1v60, ff_n40C_1v95 | OpenROAD flow and OpenSTA | met |
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Preamplifier gain at 10 Hz (extracted) | at least 39, at most 41 | 39.943 | dB | ff_hot | 39.943 | 39.973 | met on the schematic |
-| Preamplifier high-pass corner (extracted) | at least 0.2, at most 1 | 0.35809 | Hz | ss_cold | 0.35809 | 0.77375 | met on the schematic |
-| Input-referred noise, 1 to 200 Hz, estimated from .noise (extracted) | at most 8 | 2.6029 | uVrms | ss_cold | 2.566 | 2.6029 | met on the schematic |
-| Input-referred supply rejection at 50 Hz | at least 60 | 79.099 | dB | ss_cold | 79.099 | 81.747 | met on the schematic |
-| Trim range above zero, referred to the transconductor input | at least 20 | 26.802 | mV | ss_cold | 26.802 | 28.303 | met on the schematic |
-| Trim range below zero, referred to the transconductor input | at least 20 | 26.801 | mV | ss_cold | 26.801 | 28.303 | met on the schematic |
-| Residual offset after calibration, referred to the transconductor input (model, transistor mismatch) | at most 1 |  | mV |  |  |  | not measured |
-| Supply power | at most 30 | 17.422 | uW | tt | 17.422 | 17.422 | met on the schematic |
-| Offset before trim, referred to the transconductor input (transistor mismatch) | no limit | 3.0844 | mV | tt sample 1 | -14.501 | 15.341 | measured on the schematic (stretch) |
-| Calibration time (model) | at most 10 |  | ms |  |  |  | not measured (stretch) |
-| Conversion nonlinearity over the 4 mV input range, share of full scale (model) | at most 0.25 |  | % |  |  |  | not measured (stretch) |
-| Preamplifier output swing about its quiescent level | at least 0.4 | 0.48152 | V | ff_hot | 0.48152 | 0.48581 | met on the schematic |
-| Preamplifier loop phase margin, amplifying | at least 60 | 95.24 | deg | ff_hot | 95.24 | 97.453 | met on the schematic |
-| Preamplifier loop phase margin, initialisation switch closed | at least 45 | 83.944 | deg | ss_cold | 83.944 | 99.136 | met on the schematic |
-| Settling of bias and preamplifier after the supply ramp | at most 500 | 455.85 | us | ff_hot | 262.55 | 455.85 | met on the schematic |
-| Conversion gain, count-difference rate per input microvolt, typical | at least 90, at most 150 | 92.118 | Hz/uV | tt | 92.118 | 92.118 | met on the schematic |
-| Conversion gain, count-difference rate per input microvolt | at least 60, at most 200 | 74.091 | Hz/uV | ss_cold | 74.091 | 113.46 | met on the schematic |
-| Model against transistors, count-difference rate over the input range, share of full scale | at most 3 |  | % |  |  |  | not measured |
-| Self-checking bench of the calibration logic around the model: failed cases | at most 0 |  |  |  |  |  | not measured |
-| Self-checking bench of the calibration logic: cases run | at least 8 |  |  |  |  |  | not measured |
-| Outputs unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Routing violations in the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack at the slow and fast Liberty corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the slow and fast Liberty corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Pseudo-resistor current reaching x over out - x of -0.4 to +0.4 V, as a multiple of iptat/262144 | at most 20 | 4.5406 |  | ff_hot | 3.0809 | 4.5406 | met on the schematic |
-| Output 10 ms after a 4 mV input step, worst polarity, against a linear decay at iptat/262144 into C_B, as a share of the output step | at most 10 | 0.64181 | % | ss_cold | 0.24622 | 0.64181 | met on the schematic |
-| Output 10 ms after init opens against just before, with short released 16 us after init | at least -0.2, at most 0.2 | -0.1618 | mV | ff_hot | -0.1618 | -0.0192 | met on the schematic |
-| Largest forward bias of a diffusion in x's well over the element's +/-0.4 V sweep (about U_t or less) | at most 35 | 25.001 | mV | ff_hot | 22.786 | 25.001 | met on the schematic |
-| Largest output excursion about vref after release, the electrode at +4 mV through calibration and at -4 mV 30 us after short opens | at most 0.45 | 0.39953 | V | ff_hot | 0.39309 | 0.39953 | met on the schematic |
-| Preamplifier output against vref with init closed, just before init opens in the start-up bench; a start-up with the element off holds out hundreds of mV away | at least -5, at most 5 | -0.9004 | mV | ss_cold | -0.9004 | -0.0869 | met on the schematic |
-| Trim range straddles zero: codes 0 and 63 null at opposite input polarities | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Trim bench bias nodes inside the rails (no false operating point of the poly resistors) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Transconductance within 1% of its value at zero over +/-0.4 V at the swept input, outputs at vdd and vdd - 0.32 V | at most 1 | 0.8818 | % | ff_hot | 0.35601 | 0.8818 | met on the schematic |
-| Smallest V_DS of any transconductor device over +/-0.4 V, in U_t at the corner's temperature | at least 4 | 4.0085 |  | ss_cold | 4.0085 | 4.1839 | met on the schematic |
-| Transconductor bench bias nodes inside the rails (no false operating point of the poly resistors) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Smallest voltage across the tail stack (tail and tail cascode) over +/-0.4 V, at the bottom of the range, in U_t at the corner's temperature. In weak inversion the stack's output conductance is (I/U_t) exp(-V/U_t), as for one device across the stack's voltage V, so 0.3% of Gm needs V >= U_t ln(I/(0.003 Gm U_t)), 9.3 U_t at ss_cold. The kit's models of the drawn stack need 9.4, 10.3 and 8.4 U_t at tt, ss_cold and ff_hot, and the floor takes the largest. | at least 10.3 | 8.3149 |  | ss_cold | 8.3149 | 15.512 | missed on the schematic |
-| Smallest input pair V_DS over +/-0.4 V (at the top of the range), in U_t at the corner's temperature | at least 6 | 6.7429 |  | ff_hot | 6.7429 | 7.9629 | met on the schematic |
-| Smallest output cascode V_DS over +/-0.4 V, outputs down to vdd - 0.32 V, in U_t at the corner's temperature | at least 4 | 6.6794 |  | ff_hot | 6.6794 | 7.295 | met on the schematic |
-| Converter path firing rate at 0.5 uA sink | at least 0.8, at most 1.1 | 0.85055 | MHz | ss_cold | 0.85055 | 0.93815 | met on the schematic |
-| Converter path supply current with its bias leg, at 0.5 uA sink, averaged over whole periods | at most 1.25 | 1.1948 | uA | tt | 1.1948 | 1.1948 | met on the schematic |
-| Lowest integrator level during a cycle at 0.74 uA sink, comparator overshoot included | at least 1.35 | 1.3848 | V | ss_cold | 1.3848 | 1.6427 | met on the schematic |
-| Converter bench thresholds and bias inside their ranges (no false operating point of the poly resistors) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Calibration logic in ngspice with pulse_p faster than pulse_n: kept trim code | at least 0, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Calibration logic in ngspice, short build: time from reset release to done | at least 150, at most 220 | 184.61 | us | tt | 184.61 | 184.61 | met on the schematic |
-| Two-path rate difference near zero input: worst deviation of codes 31 to 33 from the line through codes 27 and 37, share of one code step | at most 10 | 136.91 | % | tt | 136.91 | 136.91 | missed on the schematic |
-| Trim code kept by the logic in the channel bench, with the transconductor's reference held 0.3 V low during calibration | at least 63, at most 63 | 63 |  | tt | 63 | 63 | met on the schematic |
-| Preamplifier output excursion about vref in the channel bench after done, electrode at 0, +4 and -4 mV | at most 0.45 | 0.36704 | V | ff_hot | 0.346 | 0.36704 | met on the schematic |
-| Short-build calibration finished before the channel bench stops the clock and removes the injected offset | at most 78 | 74.602 | us | ss_cold | 71.353 | 74.602 | met on the schematic |
-| Channel core in calibration: rate difference (pulse_p minus pulse_n) at trim code 48 less that at code 15 | at least 15, at most 60 | 24.037 | kHz | ss_cold | 24.037 | 38.871 | met on the schematic |
-| Widest code-to-code step of the trim DAC under mismatch, outputs held at vdd - 0.125 V, referred to the transconductor input; the residual after calibration is half the widest step plus the counting error, so 1.2 mV leaves the 1 mV residual its margin | at most 1.2 | 1.0753 | mV | tt sample 17 | 0.81957 | 1.0753 | met on the schematic |
-| Narrowest code-to-code step of the trim DAC under mismatch, referred to the transconductor input; a negative step is a non-monotonic code, where the search can settle on the wrong side | at least 0 | 0.51003 | mV | ss_cold sample 10 | 0.51003 | 0.94152 | met on the schematic |
-| Preamplifier output in use (init and short open) less that with init closed, from two operating points under mismatch; calibration trims the second, so they must agree as closely as the release step of init_step | at least -0.2, at most 0.2 | 0.73853 | mV | ff_hot sample 9 | -0.73482 | 0.73853 | missed on the schematic |
+The conversion gain reads 12 to 14% low: each electrode level of the channel bench lasts about three of the preamplifier's closed-loop time constants (about 10 us by a fit to the bench's own output), and the settled gains are about 106, 86 and 129 Hz/uV. The residual misses at ss_cold because the two converter paths pull each other's phase by about three code steps there (row phase_lock, 140 to 299% of a step against 10%), so codes near the zero all count a difference of zero; without that pull the same samples meet the row. The calibration time is what the final pair in use costs: a 1 s wait after init opens and two 100 ms windows.
 
-The drawn preamplifier core (signoff/lade_preamp.toml), on its extracted netlist:
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Gain at 10 Hz of the extracted preamplifier core | at least 39, at most 41 | 39.951 | dB | ss_cold | 39.951 | 40.022 | met |
-| High-pass corner of the extracted preamplifier core | at least 0.2, at most 1 | 0.35812 | Hz | ss_cold | 0.35812 | 0.78124 | met |
-| Input-referred noise of the extracted core, 1 to 200 Hz, estimated from .noise | at most 8 | 2.5307 | uVrms | ss_cold | 2.483 | 2.5307 | met |
+Other rows that miss, all listed in signoff/pending: phase_lock (above), init_diff (0.739 mV against 0.2 at ff_hot, ff_hot sample 9) and gm_tail_floor (8.31 U_t against 10.3 at ss_cold). Every other row of the configuration is met; the drawn core's own configuration gave a gain of 39.951 to 40.022 dB, a high-pass corner of 0.358 to 0.781 Hz and 2.531 uVrms of noise at most on its extracted netlist.
 
 ## Use
 
