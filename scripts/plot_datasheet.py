@@ -55,9 +55,13 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec", type=pathlib.Path, help="the spec folder of a signoff run")
     parser.add_argument("--out", type=pathlib.Path, default=pathlib.Path("doc/plots"))
-    parser.add_argument("plots", nargs="*", choices=("preamp", "channel"), help="default: both")
+    # argparse rejects an empty list against choices, so the names are checked here
+    parser.add_argument("plots", nargs="*", help="preamp, channel, or both (the default)")
     arguments = parser.parse_args()
     plots = arguments.plots or ["preamp", "channel"]
+    unknown = sorted(set(plots) - {"preamp", "channel"})
+    if unknown:
+        parser.error(f"unknown plots: {', '.join(unknown)}")
     arguments.out.mkdir(parents=True, exist_ok=True)
     if "preamp" in plots:
         preamp_response(arguments.spec, arguments.out)

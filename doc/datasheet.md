@@ -1,6 +1,6 @@
 # LADE read-out channel datasheet
 
-LADE amplifies an AC-coupled electrode signal of up to ±4 mV by 100, converts it to a differential current and turns that current into two pulse streams whose rate difference is the sample. A start-up calibration trims the channel's offset with a 6-bit current DAC. All figures below come from simulation in ngspice with the sky130A models. The preamplifier core is drawn, and every bench simulates it from the netlist extracted from its layout. The other blocks are simulated on their schematics. No figure comes from the model, which is not built yet.
+LADE amplifies an AC-coupled electrode signal of up to ±4 mV by 100, converts it to a differential current and turns that current into two pulse streams whose rate difference is the sample. A start-up calibration trims the channel's offset with a 6-bit current DAC. All figures below come from simulation in ngspice with the sky130A models. The preamplifier core is drawn, and every bench simulates it from the netlist extracted from its layout. The other blocks are simulated on their schematics. The residual offset after calibration, the calibration time and the conversion nonlinearity come from the real-number model of the channel (doc/model.md), whose parameters the benches take from transistor runs at the same corner; the model's agreement with the transistors is a row of its own.
 
 ## Pins
 
@@ -19,13 +19,17 @@ LADE amplifies an AC-coupled electrode signal of up to ±4 mV by 100, converts i
 
 ## Operation
 
-After rst_n rises the logic holds init and short and leaves the trim code at 32 for 2048 clocks. With init closed the OTA follows vref, so the preamplifier output carries only its own offset. The logic then counts both pulse streams over windows of 0.1 to 1.0 ms and steps the code by 16, 8, 4, 2 and 1: a positive count difference (pulse_p faster) lowers the code, a negative one raises it and zero keeps it. The chosen code and its neighbour on the side of the last sign are counted once more over 3 ms each and the better one is kept. Then init opens, 64 clocks later short opens, 64 clocks after that done rises and the logic stops its own clock. While short is asserted, a series switch disconnects the electrode from C_A's bottom plates and a second switch holds those plates at vref, so nothing of the electrode's voltage is stored on C_A. init opens first and short only afterwards, so C_A holds the OTA's offset alone when the electrode is connected again, and the output then follows the electrode's deviation from vref.
+After rst_n rises the logic holds init and short and leaves the trim code at 32 for 2048 clocks. With init closed the OTA follows vref, so the preamplifier output carries only its own offset. The logic then counts both pulse streams over windows of 1, 1, 1, 1.5 and 3 ms and steps the code by 16, 8, 4, 2 and 1: a positive count difference (pulse_p faster) lowers the code, a negative one raises it and zero keeps it. Then init opens, and the logic waits 4e6 clocks (1 s) for the output to settle in use, because in use it sits a share of the OTA's offset away from its init-closed level. With short still asserted it counts the chosen code over 100 ms, then the neighbour on the side that this count points to, and while a neighbour's count keeps the sign and shrinks it steps on, up to two more codes; the code with the smallest count difference is kept. Each 100 ms window holds five periods of 50 Hz and six of 60 Hz. One clock after the code is final short opens, 64 clocks later done rises, and the logic stops its own clock. The whole calibration takes 1.21 s (model, production build). To calibrate again, pull rst_n low and release it.
+
+While short is asserted, a series switch disconnects the electrode from C_A's bottom plates and a second switch holds those plates at vref, so nothing of the electrode's voltage reaches the decisions taken with init open. A window opens on a pulse_p edge, or after one window length without one, and closes on the first pulse_p edge after its length, or 16 clocks later without one, so a converter path that stops cannot hang the sequence.
+
+The benches that calibrate the model (offset, logic) run a build whose wait after init opens is 4096 clocks instead of 4e6. When init opens, the model moves its output as far as the production wait would, so the final windows see the output where the production sequence leaves it; the windows keep their 100 ms, so the noise they average keeps its spectrum. One logic-bench case runs the production build to its end.
 
 A positive input lowers the preamplifier output, which raises the current sunk from path a, so pulse_p speeds up. The DAC adds (2c − 63) unit currents to the difference of the two sink currents, so code 63 cancels the most positive offset at the transconductor input.
 
 ## Performance
 
-The table is spec/table.md of the CI run of 2026-12-21 at commit 9e0aa79 (`bash .ci/run` in a clean clone with an empty HOME, 8 cores, 28.9 minutes of wall time), copied unchanged. That run failed only on a planted fault whose judging row was changed afterwards; the circuits are those of the final commit. The preamplifier is simulated from its extracted layout, and signoff words every row "on the schematic" while any other cell is a schematic.
+The table is spec/table.md of the CI run of 2026-12-21 at commit a3c436c (`bash .ci/run` in a clean clone with an empty HOME, 8 cores, 24.4 minutes of wall time), copied unchanged. The preamplifier is simulated from its extracted layout, and signoff words every row "on the schematic" while any other cell is a schematic; the residual, calibration time, nonlinearity and model rows come from the model, and the logic, reset, routing and slack rows from the RTL and the OpenROAD flow.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -35,24 +39,24 @@ The table is spec/table.md of the CI run of 2026-12-21 at commit 9e0aa79 (`bash 
 | Input-referred supply rejection at 50 Hz | at least 60 | 79.099 | dB | ss_cold | 79.099 | 81.747 | met on the schematic |
 | Trim range above zero, referred to the transconductor input | at least 20 | 26.802 | mV | ss_cold | 26.802 | 28.303 | met on the schematic |
 | Trim range below zero, referred to the transconductor input | at least 20 | 26.801 | mV | ss_cold | 26.801 | 28.303 | met on the schematic |
-| Residual offset after calibration, referred to the transconductor input (model, transistor mismatch) | at most 1 |  | mV |  |  |  | not measured |
-| Supply power | at most 30 | 17.422 | uW | tt | 17.422 | 17.422 | met on the schematic |
-| Offset before trim, referred to the transconductor input (transistor mismatch) | no limit | 3.0844 | mV | tt sample 1 | -14.501 | 15.341 | measured on the schematic (stretch) |
-| Calibration time (model) | at most 10 |  | ms |  |  |  | not measured (stretch) |
-| Conversion nonlinearity over the 4 mV input range, share of full scale (model) | at most 0.25 |  | % |  |  |  | not measured (stretch) |
+| Residual offset after calibration, referred to the transconductor input (model, transistor mismatch) | at most 1 | 1.9438 | mV | ss_cold sample 19 | 0.014153 | 1.9438 | missed on the schematic |
+| Supply power | at most 30 | 17.417 | uW | tt | 17.417 | 17.417 | met on the schematic |
+| Offset before trim, referred to the transconductor input (transistor mismatch) | no limit | 3.3099 | mV | tt sample 1 | -13.803 | 15.331 | measured on the schematic (stretch) |
+| Calibration time (model) | at most 10 | 1208 | ms | ss_cold | 1208 | 1208 | missed on the schematic (stretch) |
+| Conversion nonlinearity over the 4 mV input range, share of full scale (model) | at most 0.25 | 0.053504 | % | ff_hot | 0.030044 | 0.053504 | met on the schematic (stretch) |
 | Preamplifier output swing about its quiescent level | at least 0.4 | 0.48152 | V | ff_hot | 0.48152 | 0.48581 | met on the schematic |
 | Preamplifier loop phase margin, amplifying | at least 60 | 95.24 | deg | ff_hot | 95.24 | 97.453 | met on the schematic |
 | Preamplifier loop phase margin, initialisation switch closed | at least 45 | 83.944 | deg | ss_cold | 83.944 | 99.136 | met on the schematic |
 | Settling of bias and preamplifier after the supply ramp | at most 500 | 455.85 | us | ff_hot | 262.55 | 455.85 | met on the schematic |
-| Conversion gain, count-difference rate per input microvolt, typical | at least 90, at most 150 | 92.118 | Hz/uV | tt | 92.118 | 92.118 | met on the schematic |
-| Conversion gain, count-difference rate per input microvolt | at least 60, at most 200 | 74.091 | Hz/uV | ss_cold | 74.091 | 113.46 | met on the schematic |
-| Model against transistors, count-difference rate over the input range, share of full scale | at most 3 |  | % |  |  |  | not measured |
-| Self-checking bench of the calibration logic around the model: failed cases | at most 0 |  |  |  |  |  | not measured |
-| Self-checking bench of the calibration logic: cases run | at least 8 |  |  |  |  |  | not measured |
-| Outputs unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Routing violations in the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack at the slow and fast Liberty corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the slow and fast Liberty corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Conversion gain, count-difference rate per input microvolt, typical | at least 90, at most 150 | 92.571 | Hz/uV | tt | 92.571 | 92.571 | met on the schematic |
+| Conversion gain, count-difference rate per input microvolt | at least 60, at most 200 | 73.899 | Hz/uV | ss_cold | 73.899 | 113.75 | met on the schematic |
+| Model against transistors, count-difference rate over the input range, share of full scale | at most 3 | 0.97607 | % | ff_hot | 0.39026 | 0.97607 | met on the schematic |
+| Self-checking bench of the calibration logic around the model: failed cases | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Self-checking bench of the calibration logic: cases run | at least 8 | 1168 |  | tt | 1168 | 1168 | met |
+| Outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routing violations in the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack at the slow and fast Liberty corners, 5% derate | at least 0 | 122.06 | ns | tt | 122.06 | 122.06 | met |
+| Worst hold slack at the slow and fast Liberty corners, 5% derate | at least 0 | 0.2114 | ns | tt | 0.2114 | 0.2114 | met |
 | Pseudo-resistor current reaching x over out - x of -0.4 to +0.4 V, as a multiple of iptat/262144 | at most 20 | 4.5406 |  | ff_hot | 3.0809 | 4.5406 | met on the schematic |
 | Output 10 ms after a 4 mV input step, worst polarity, against a linear decay at iptat/262144 into C_B, as a share of the output step | at most 10 | 0.64181 | % | ss_cold | 0.24622 | 0.64181 | met on the schematic |
 | Output 10 ms after init opens against just before, with short released 16 us after init | at least -0.2, at most 0.2 | -0.1618 | mV | ff_hot | -0.1618 | -0.0192 | met on the schematic |
@@ -72,17 +76,19 @@ The table is spec/table.md of the CI run of 2026-12-21 at commit 9e0aa79 (`bash 
 | Lowest integrator level during a cycle at 0.74 uA sink, comparator overshoot included | at least 1.35 | 1.3848 | V | ss_cold | 1.3848 | 1.6427 | met on the schematic |
 | Converter bench thresholds and bias inside their ranges (no false operating point of the poly resistors) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Calibration logic in ngspice with pulse_p faster than pulse_n: kept trim code | at least 0, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Calibration logic in ngspice, short build: time from reset release to done | at least 150, at most 220 | 184.61 | us | tt | 184.61 | 184.61 | met on the schematic |
-| Two-path rate difference near zero input: worst deviation of codes 31 to 33 from the line through codes 27 and 37, share of one code step | at most 10 | 136.91 | % | tt | 136.91 | 136.91 | missed on the schematic |
+| Calibration logic in ngspice, short build: time from reset release to done | at least 150, at most 220 | 183.86 | us | tt | 183.86 | 183.86 | met on the schematic |
 | Trim code kept by the logic in the channel bench, with the transconductor's reference held 0.3 V low during calibration | at least 63, at most 63 | 63 |  | tt | 63 | 63 | met on the schematic |
-| Preamplifier output excursion about vref in the channel bench after done, electrode at 0, +4 and -4 mV | at most 0.45 | 0.36704 | V | ff_hot | 0.346 | 0.36704 | met on the schematic |
-| Short-build calibration finished before the channel bench stops the clock and removes the injected offset | at most 78 | 74.602 | us | ss_cold | 71.353 | 74.602 | met on the schematic |
-| Channel core in calibration: rate difference (pulse_p minus pulse_n) at trim code 48 less that at code 15 | at least 15, at most 60 | 24.037 | kHz | ss_cold | 24.037 | 38.871 | met on the schematic |
-| Widest code-to-code step of the trim DAC under mismatch, outputs held at vdd - 0.125 V, referred to the transconductor input; the residual after calibration is half the widest step plus the counting error, so 1.2 mV leaves the 1 mV residual its margin | at most 1.2 | 1.0753 | mV | tt sample 17 | 0.81957 | 1.0753 | met on the schematic |
-| Narrowest code-to-code step of the trim DAC under mismatch, referred to the transconductor input; a negative step is a non-monotonic code, where the search can settle on the wrong side | at least 0 | 0.51003 | mV | ss_cold sample 10 | 0.51003 | 0.94152 | met on the schematic |
+| Preamplifier output excursion about vref in the channel bench after done, electrode at 0, +4 and -4 mV | at most 0.45 | 0.37074 | V | ff_hot | 0.34585 | 0.37074 | met on the schematic |
+| Short-build calibration finished before the channel bench stops the clock and removes the injected offset | at most 78 | 67.352 | us | ss_cold | 63.852 | 67.352 | met on the schematic |
+| Channel core in calibration: rate difference (pulse_p minus pulse_n) at trim code 48 less that at code 15 | at least 15, at most 60 | 24.593 | kHz | ss_cold | 24.593 | 40.453 | met on the schematic |
+| Widest code-to-code step of the trim DAC under mismatch, outputs held at vdd - 0.125 V, referred to the transconductor input; the residual after calibration is half the widest step plus the counting error, so 1.2 mV leaves the 1 mV residual its margin | at most 1.2 | 1.0753 | mV | tt sample 17 | 0.81943 | 1.0753 | met on the schematic |
+| Narrowest code-to-code step of the trim DAC under mismatch, referred to the transconductor input; a negative step is a non-monotonic code, where the search can settle on the wrong side | at least 0 | 0.51003 | mV | ss_cold sample 10 | 0.51003 | 0.94156 | met on the schematic |
 | Preamplifier output in use (init and short open) less that with init closed, from two operating points under mismatch; calibration trims the second, so they must agree as closely as the release step of init_step | at least -0.2, at most 0.2 | 0.73853 | mV | ff_hot sample 9 | -0.73482 | 0.73853 | missed on the schematic |
+| Two-path phase pull at code 31 in calibration: half the spread of the rate difference over six starting phases of path b, as a share of one code step | at most 10 | 299.35 | % | ss_cold | 140.19 | 299.35 | missed on the schematic |
+| Phase pull that the offset bench's model takes at this corner (benches/phase_pull.inc) less the lock half-width measured here; the model's residual is not optimistic while it is not negative | at least 0 | 0.073884 | kHz | tt | 0.073884 | 0.085158 | met on the schematic |
+| Preamplifier output at 10 Hz with init open and short asserted, the electrode carrying a 4 mV, 10 Hz sine | at most 0.1 | 0.00059338 | mV | ss_cold | 2.02e-05 | 0.00059338 | met on the schematic |
 
-The drawn preamplifier core has its own configuration, signoff/lade_preamp.toml. Its rows run the core alone, fed from bench currents and loaded by a capacitor in place of the transconductor, on the netlist extracted from the layout (same CI run):
+The drawn preamplifier core has its own configuration, signoff/lade_preamp.toml. Its rows run the core alone, fed from bench currents and loaded by a capacitor in place of the transconductor, on the netlist extracted from the layout (same CI run, unchanged from the run before):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -96,15 +102,15 @@ The plot is drawn by scripts/plot_datasheet.py (`make plots`) from the data that
 
 ## Conversion gain
 
-The conversion gain is measured by the channel bench with every block as transistors (the preamplifier extracted from its layout, the other blocks as schematics) and the calibration logic running in Icarus. The logic runs a short build (2 us settle, 5 us windows, 8 us between the release of init, of short and done), and during calibration the bench holds the transconductor's reference 0.3 V below vref, far outside the trim range, so the search must walk the code 32, 48, 56, 60, 62, 63. The offset is removed once done has risen. The electrode then rests at 0 mV for 11 us, steps to +4 mV for 30 us and to -4 mV for 30 us, and each path's rate comes from its whole pulse periods in the last 8 us of each level. The gain is the rate difference at +4 mV less that at -4 mV, divided by 8 mV.
+The conversion gain is measured by the channel bench with every block as transistors (the preamplifier extracted from its layout, the other blocks as schematics) and the calibration logic running in Icarus. The logic runs a short build (2 us settle, 7 us windows, 4 us for the wait in use and between short and done), and during calibration the bench holds the transconductor's reference 0.3 V below vref, far outside the trim range, so the search must walk the code 32, 48, 56, 60, 62, 63. The offset is removed once done has risen. The electrode then rests at 0 mV for 11 us, steps to +4 mV for 30 us and to -4 mV for 30 us, and each path's rate comes from its whole pulse periods in the last 8 us of each level. The gain is the rate difference at +4 mV less that at -4 mV, divided by 8 mV.
 
 | Corner | Gain (Hz/uV) | Rate difference at +4 mV (kHz) | at -4 mV (kHz) | at 0 mV (kHz) | Code kept | done (us) |
 |---|---|---|---|---|---|---|
-| tt | 92.1 | 407.8 | -329.1 | 15.9 | 63 | 72.9 |
-| ss_cold | 74.1 | 321.4 | -271.3 | 15.8 | 63 | 74.6 |
-| ff_hot | 113.5 | 499.8 | -407.9 | 7.4 | 63 | 71.4 |
+| tt | 92.6 | 412.1 | -328.5 | 18.0 | 63 | 65.4 |
+| ss_cold | 73.9 | 320.0 | -271.1 | 14.8 | 63 | 67.4 |
+| ff_hot | 113.8 | 496.4 | -413.6 | 4.5 | 63 | 63.9 |
 
-These figures come from the CI run named above. The rate difference is asymmetric about zero because code 63 leaves an offset at the transconductor input. The preamplifier's closed loop settles with a time constant of about 7 us, so each 30 us level is about four time constants and the output at its end is 1 to 4% short of settled, and the gain reads low by about that much. The converter's dead time (128 to 140 ns) lowers the gain by about 6% against the plan's first figure, and the transconductor's Gm of 0.75 uS at tt (degeneration of 2.54 MOhm) was chosen to keep the typical gain near 95 Hz/uV.
+These figures come from the CI run named above. The rate difference is asymmetric about zero because code 63 leaves an offset at the transconductor input. The preamplifier's closed loop settles with a time constant of about 10 us (9.9 to 11.1 us by an exponential fit to the bench's own output), so each 30 us level is about three time constants, the rates of its last 8 us fall 8 to 10% of the step short of settled, and the gain reads 12 to 14% low. Settled, it is about 106, 86 and 129 Hz/uV at tt, ss_cold and ff_hot. The converter's dead time (128 to 140 ns) lowers the gain by about 6% against the plan's first figure, and the transconductor's Gm of 0.75 uS at tt (degeneration of 2.54 MOhm) was chosen to keep the typical gain near 95 Hz/uV.
 
 ![Calibration in the channel bench at tt](plots/channel_calibration.png)
 
@@ -150,7 +156,7 @@ The offset bench runs the blocks under mismatch, 20 samples at each corner, and 
 | dac_step_worst_mv | 0.94 | 0.05 | 1.07 | mV |
 | dac_step_min_mv | 0.81 | 0.07 | 0.60 | mV |
 
-The converter paths carry most of the spread, because each comparator's threshold varies by about 1.4 mV (sigma) against the 0.25 V swing. Three sigma of the untrimmed offset is 22, 27 and 19 mV at tt, ss_cold and ff_hot, inside the trim range except at ss_cold, where it reaches it. init_diff is the output in use less the output during calibration. At tt and ss_cold it stays within 0.05 mV, and at ff_hot it reaches 0.74 mV, because the ends of x's strips in the vref well conduct a share of the element's few pS at 70 C, so calibration with init closed does not fully trim the offset in use there. The residual after calibration needs the model and is not given yet.
+The converter paths carry most of the spread, because each comparator's threshold varies by about 1.4 mV (sigma) against the 0.25 V swing. Three sigma of the untrimmed offset is 22, 27 and 19 mV at tt, ss_cold and ff_hot, inside the trim range except at ss_cold, where it reaches it. init_diff is the output in use less the output during calibration. At tt and ss_cold it stays within 0.05 mV, and at ff_hot it reaches 0.74 mV, because the ends of x's strips in the vref well conduct a share of the element's few pS at 70 C, so calibration with init closed does not fully trim the offset in use there. The calibration takes its final decisions in use, so the init difference no longer passes into the trim. The residual after calibration, judged in use over the same kind of samples in the CI run named above, is at most 0.578 mV at tt and 1.101 mV at ff_hot, and reaches 1.944 mV at ss_cold, where the two converter paths' phase pull of about three code steps hides the codes near the zero (residual record).
 
 ## Overload recovery
 
@@ -175,3 +181,5 @@ The preamplifier core (OTA, pseudo-resistor with its replicas and level shifts, 
 - The channel benches run without mismatch. Mismatch enters through the offset bench, which runs the blocks one part at a time, each with its own draw of the bias tree.
 - ngspice devices are silent in transient, so the channel benches contain no noise. The noise figure comes from .noise of the preamplifier with the transconductor and the DAC behind it. The converter adds quantisation noise, which the counting shapes to first order, and that is not part of the figure.
 - The preamplifier's rows in the channel configuration are simulated on the netlist extracted from its layout, with Magic's capacitances and no wire resistance. The other blocks are schematics with estimated wire loads.
+- The residual after calibration is a model figure. The model takes each sample's block figures and its noise spectrum from transistor runs, but its phase pull between the converter paths is an Adler term of the corner's measured half-width (the phase scan), the same for every sample, and its reset kick on the preamplifier output is not measured and stands at zero. The model's count-difference rate agrees with the transistors' back end within 1% of full scale away from zero input (row model).
+- During the final pair the element's out-side gate is still held on by short, so the output carries about half the init difference it carries in use. The offset bench measures that state and the model holds it through the final pair; the release of the out-side gate with init is not made.
