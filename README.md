@@ -59,6 +59,8 @@ make crossings  # outside CI: each block's shortest bench at the corner crossing
 make overload   # outside CI: recovery from a 20 mV, 100 ms electrode pulse, recorded in doc/overload.md
 make pathdrift  # outside CI: the two paths' drift at codes 27 to 37, recorded in doc/pathdrift.md
 make deadband   # outside CI: the model's dead band near zero input, recorded in doc/deadband.md
+make residual   # outside CI: the residual's attempts on the offset samples of the last make test, recorded in doc/residual.md
+make plots      # the datasheet's plots from the last make test (needs matplotlib)
 ```
 
 The channel bench holds every block as transistors with the logic running in Icarus through d_cosim. During calibration it holds the transconductor's reference 0.3 V low, so the logic must walk the code up to 63. It takes about 12 minutes of CPU per corner.
@@ -71,4 +73,4 @@ The model, offset and logic benches run the model and the RTL in Verilator (buil
 
 The project needs the `signoff` command on the PATH, with ngspice, Icarus Verilog, Verilator, Yosys, OpenROAD with OpenSTA and OpenROAD-flow-scripts under `FLOW_HOME`, Magic and Netgen (which signoff runs for DRC, extraction and LVS), KLayout's Python module, Python 3 with NumPy, and the sky130A PDK under `PDK_ROOT`. The flow's own `make lvs` fails as installed and is not used. `signoff run signoff/lade.toml` runs every bench at the three corners of the specification and holds each figure to its row. `signoff run signoff/lade_preamp.toml` checks the drawn preamplifier core (DRC, LVS, extraction) and runs its gain, high-pass corner and noise on the extracted cell. Only a run whose last line is `SIGNOFF PASS` is signed off. While items stand in `signoff/pending` the run ends `SIGNOFF OPEN`, and those items are what is not met or not built yet.
 
-Further reading: doc/datasheet.md (figures by corner), doc/plan_changes.md (where the circuits depart from the original plan), doc/design_review.rst (faults found in the plan and what covers them), doc/failures/ (design failures met and their fixes).
+Further reading: doc/datasheet.md (figures by corner), doc/model.md (the channel model and its parameter file), doc/residual.md (the residual's attempts), doc/plan_changes.md (where the circuits depart from the original plan), doc/design_review.rst (faults found in the plan and what covers them), doc/failures/ (design failures met and their fixes).
