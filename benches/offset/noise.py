@@ -7,7 +7,8 @@ import numpy as np
 # 2^20 points at 100 us span 105 s, so the flicker well below 1 Hz gets its own bins
 POINTS = 2 ** 20
 STEP = 100e-6
-WRITTEN = 3000
+# 0.5 s of samples cover the short-wait build's wait and up to four 100 ms windows
+WRITTEN = 5000
 
 # the spectrum must reach this low; bins below its first point take that point's density
 LOWEST = 0.1
