@@ -23,7 +23,7 @@ LADE is one ECG and EEG read-out channel for a wearable patch SoC on SKY130. An 
 
 ## Results
 
-The tables below come from spec/table.md of the CI run of 2026-12-21 at commit a3c436c (`bash .ci/run` in a clean clone with an empty HOME, 8 cores, 24.4 minutes of wall time). The channel's configuration ended SIGNOFF OPEN with every failing item in signoff/pending, and the drawn core's ended SIGNOFF PASS. The preamplifier is simulated from the netlist extracted from its layout and the other blocks from their schematics; signoff words every row "on the schematic" while any cell is a schematic, so the Source column says what each figure comes from.
+The tables below come from spec/table.md of the CI run of 2026-12-21 at commit c6d86a6 (`bash .ci/run` in a clean clone with an empty HOME, 8 cores, 23.0 minutes of wall time and 128.6 minutes of CPU; the run at a3c436c gave the same table). The channel's configuration ended SIGNOFF OPEN with every failing item in signoff/pending, and the drawn core's ended SIGNOFF PASS. The preamplifier is simulated from the netlist extracted from its layout and the other blocks from their schematics; signoff words every row "on the schematic" while any cell is a schematic, so the Source column says what each figure comes from.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|

@@ -29,7 +29,7 @@ A positive input lowers the preamplifier output, which raises the current sunk f
 
 ## Performance
 
-The table is spec/table.md of the CI run of 2026-12-21 at commit a3c436c (`bash .ci/run` in a clean clone with an empty HOME, 8 cores, 24.4 minutes of wall time), copied unchanged. The preamplifier is simulated from its extracted layout, and signoff words every row "on the schematic" while any other cell is a schematic; the residual, calibration time, nonlinearity and model rows come from the model, and the logic, reset, routing and slack rows from the RTL and the OpenROAD flow.
+The table is spec/table.md of the CI run of 2026-12-21 at commit c6d86a6 (`bash .ci/run` in a clean clone with an empty HOME, 8 cores, 23.0 minutes of wall time and 128.6 minutes of CPU; the run at a3c436c gave the same table), copied unchanged. The preamplifier is simulated from its extracted layout, and signoff words every row "on the schematic" while any other cell is a schematic; the residual, calibration time, nonlinearity and model rows come from the model, and the logic, reset, routing and slack rows from the RTL and the OpenROAD flow.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -4,7 +4,7 @@ The residual row asks for at most 1 mV at the transconductor input after calibra
 
 ## Result
 
-The CI run of 2026-12-21 at commit a3c436c gave a worst residual of 1.944 mV at ss_cold (sample 19), with 9 of the 60 samples over 1 mV (8 at ss_cold, 1 at ff_hot). The row is missed and stands in signoff/pending.
+The CI run of 2026-12-21 at commit a3c436c gave a worst residual of 1.944 mV at ss_cold (sample 19), with 9 of the 60 samples over 1 mV (8 at ss_cold, 1 at ff_hot), and the run at c6d86a6 gave the same figures. The row is missed and stands in signoff/pending.
 
 The term that carries the miss is the phase pull. Near zero input the two converter paths lock over a band of rate differences of ±K (Adler), and at ss_cold K is about 2.4 kHz, three code steps. Every code whose rate difference lies inside the band counts a difference of zero over any window, so neither the search nor the final pair can tell those codes apart.
 
