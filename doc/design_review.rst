@@ -616,10 +616,13 @@ reading.
      - high
      - The model carries an Adler term of half-width K (parameter
        coupling). Cutting the coupling in the circuits is not done yet.
-     - ``phase_scan`` at every corner (row phase_lock, listed as missed);
-       ``make deadband`` for the model's dead band. The offset bench's
-       model runs without the pull, because no figure a sample could be
-       had within its time (listed in signoff/pending).
+     - ``phase_scan`` at every corner (row phase_lock, listed as missed:
+       1.53, 2.32 and 1.67 kHz, one to three code steps); ``make
+       deadband`` for the model's dead band (28 µV at tt). The offset
+       bench's model takes the corner's pull from benches/phase_pull.inc,
+       because a scan of every sample costs minutes, and the phase scan's
+       row phase_pull_bound fails if it measures more; the residual then
+       misses at ss_cold (listed, residual record).
    * - W4
      - The model row's chain through the preamplifier needs about 54 µs a
        level to settle, and a mis-sized DAC unit cannot fail error_pct,
@@ -685,11 +688,12 @@ reading.
      - A 1 s wait is 4e6 clocks, which the logic and offset benches cannot
        afford case by case.
      - high
-     - Those benches run a build with a 4096-clock wait, and the model's
-       high-pass settles faster by the same ratio (hp_scale), so the wait
-       covers as many time constants as in use. The final windows keep
-       their 100 ms, so the noise keeps its spectrum rather than being
-       scaled with the wait. One logic case runs the production build.
+     - Those benches run a build with a 4096-clock wait, and when init
+       opens the model moves its output as far as the production wait
+       would (hp_skip_s, see Z5), rather than running a faster high-pass.
+       The final windows keep their 100 ms, so the noise keeps its
+       spectrum rather than being scaled with the wait. One logic case
+       runs the production build.
        The model runs in Verilator, about 20 times faster than Icarus;
        three logic cases run in both and must agree.
      - ``logic`` (the production case, and its CPU time in the log);

@@ -65,7 +65,7 @@ make plots      # the datasheet's plots from the last make test (needs matplotli
 
 The channel bench holds every block as transistors with the logic running in Icarus through d_cosim. During calibration it holds the transconductor's reference 0.3 V low, so the logic must walk the code up to 63. It takes about 12 minutes of CPU per corner.
 
-The model, offset and logic benches run the model and the RTL in Verilator (builds in build/model/, made by `make build`). The offset bench and the logic bench run a build whose wait after init opens is 4096 clocks instead of 4e6, against a model whose high-pass settles faster by the same ratio; the final windows keep their 100 ms. One logic case runs the production build.
+The model, offset and logic benches run the model and the RTL in Verilator (builds in build/model/, made by `make build`). The offset bench and the logic bench run a build whose wait after init opens is 4096 clocks instead of 4e6, against a model that, when init opens, moves its output as far as the production wait would; the final windows keep their 100 ms. One logic case runs the production build.
 
 `bash .ci/run` installs what the project needs, runs `make test` and prints the CPU minutes of the whole run.
 

@@ -28,7 +28,7 @@ The search windows are 1, 1, 1, 1.5 and 3 ms (4000, 4000, 4000, 6000 and 12000 c
 
 ## Short builds of the logic
 
-The benches run the same RTL with shorter parameters, each build named by the bench that loads it. The channel bench uses an 8-clock settle, windows of 20 clocks (5 us) and 32 clocks for the wait in use and between short and done, so done comes near 65 us. logic_smoke uses a 64-clock settle and windows of 70 clocks (17.5 us). The offset bench and most logic-bench cases run the default parameters with a wait of 4096 clocks, against a model whose high-pass settles faster by the same ratio; the final windows keep their 100 ms, so the noise that they average keeps its spectrum. The logic bench's search cases also cut the settle to 64 clocks and the final windows to 3 ms, and are judged to one count of that window. One logic case runs the production build.
+The benches run the same RTL with shorter parameters, each build named by the bench that loads it. The channel bench uses an 8-clock settle, windows of 28 clocks (7 us) and 16 clocks for the wait in use and between short and done, so done comes near 65 us. logic_smoke uses a 64-clock settle and windows of 70 clocks (17.5 us). The offset bench and most logic-bench cases run the default parameters with a wait of 4096 clocks, against a model that, when init opens, moves its output as far as the production wait would; the final windows keep their 100 ms, so the noise that they average keeps its spectrum. The logic bench's search cases also cut the settle to 64 clocks and the final windows to 3 ms, and are judged to one count of that window. One logic case runs the production build.
 
 ## Model runs in Verilator
 
