@@ -34,18 +34,22 @@ Each run also writes model.par, the parameter file that the channel's real-numbe
 | Key | Where it comes from |
 |---|---|
 | gain, fhp, tau_cl | .ac of ota.sp in use (init and short open), amp over the electrode from 10 mHz to 1 MHz at 20 points a decade. The gain is the magnitude at 10 Hz, and the corners lie 3 dB below it, as the preamplifier's gain bench reads them. tau_cl is 1/(2π f) of the upper corner, a first-order stand-in for the response to an electrode step. |
-| vos_closed, vos_open | The two operating points of ota.sp, in V |
-| path_a, path_b | Each path's rates at 0.5 and 0.55 uA in paths.sp, solved for Q and T in 1/f = Q/I + T |
+| vos_closed, vos_final, vos_open | The three operating points of ota.sp, in V: init closed; init open with short still asserted (the final pair's state); both open |
+| path_a, path_b | Each path's rates at 0.5 and 0.55 uA in paths.sp, with the sinks' output capacitance that sinks.sp measures on each integrator, solved for Q and T in 1/f = Q/I + T |
 | gm | The sweep of gm_dac.sp: sink currents out of outp and outn at 21 points over amp - vrgm = ±0.1 V |
 | dac | The DAC's sink currents out of outp and outn at all 64 codes |
-| noise_step, noise | 0.3 s of amp's noise in use at a 100 us step, from the .noise spectrum of ota.sp |
-| kick, coupling | 0, not measured |
+| noise_step, noise | 0.5 s of amp's noise in use at a 100 us step, from the .noise spectrum of ota.sp |
+| kick, coupling | 0, not measured here; the calibration step sets coupling to the corner's phase pull of benches/phase_pull.inc |
 
 Every DAC unit is its own instance and both outputs are held by ammeters, so each bit adds its own current to the output it steers to, whatever the other bits do. The deck therefore runs code 0 and each bit alone, and the script adds up the 64 codes. On tt sample 1 the codes built this way agreed with 64 direct operating points within 0.5 fA, under 1e-6 of the 0.68 nA mean step, and the DAC's three figures agreed to the printed digits.
 
-The noise spectrum is .noise at amp in use from 0.05 Hz to 5 kHz at 20 points a decade, run with ngspice's default sparse solver because KLU returns wrong noise. The script gives each bin of a 105 s record at 100 us (2^20 points) the spectrum's power at a random phase, interpolating the density in log-log and holding the first point's density below 0.05 Hz, and writes the first 3000 samples. Its seed comes from the corner and the sample number, so a run repeats exactly. vn_in_uvrms, the spectrum's rms over 1 to 200 Hz over the gain at 10 Hz, came out at 2.50 to 2.70 uV in the runs below, close to the preamplifier's own noise bench.
+The noise spectrum is .noise at amp in use from 0.05 Hz to 5 kHz at 20 points a decade, run with ngspice's default sparse solver because KLU returns wrong noise. The script gives each bin of a 105 s record at 100 us (2^20 points) the spectrum's power at a random phase, interpolating the density in log-log and holding the first point's density below 0.05 Hz, and writes the first 5000 samples. Its seed comes from the corner and the sample number, so a run repeats exactly. vn_in_uvrms, the spectrum's rms over 1 to 200 Hz over the gain at 10 Hz, came out at 2.50 to 2.70 uV in the runs below, close to the preamplifier's own noise bench.
 
-We do not measure the phase pull between the two paths here, so coupling is 0. We tried the back end (lade_chan_back at code 32, amp held at vref through 10 kOhm, a resistive supply, path b started at four levels by .ic) on tt sample 1. It costs about 0.75 s of CPU per simulated microsecond at a 5 ns step, but at that step a path's period moves by 2 to 5 ns from cycle to cycle, and the rate difference at one starting level differed by up to 2.1 kHz from a 1 ns run, which is more than the pull itself. At 1 ns (about 2 s of CPU per microsecond) the periods are smooth, but 6 us after the start they are still settling, and path a's rate moved by 1.8 kHz with path b's start level alone. A trustworthy figure needs longer runs at the fine step, several times the bench's budget.
+We do not measure the phase pull between the two paths in each sample; the calibration step takes the corner's figure of the phase scan instead (benches/phase_pull.inc, which the phase scan's row phase_pull_bound guards). We tried the back end (lade_chan_back at code 32, amp held at vref through 10 kOhm, a resistive supply, path b started at four levels by .ic) on tt sample 1. It costs about 0.75 s of CPU per simulated microsecond at a 5 ns step, but at that step a path's period moves by 2 to 5 ns from cycle to cycle, and the rate difference at one starting level differed by up to 2.1 kHz from a 1 ns run, which is more than the pull itself. At 1 ns (about 2 s of CPU per microsecond) the periods are smooth, but 6 us after the start they are still settling, and path a's rate moved by 1.8 kHz with path b's start level alone. A trustworthy figure needs longer runs at the fine step, several times the bench's budget.
+
+## Calibration
+
+After the figures, benches/offset/calibrate.py runs the short-wait build of lade_cal against the model of the sample, with the corner's phase pull, and prints residual_mv, the offset in use at the kept code (its size, for the row; residual_signed_mv keeps the sign), beside residual_closed_mv, the residual that the code nearest the init-closed zero would leave. The residual record gives the results and the attempts.
 
 ## Results
 
