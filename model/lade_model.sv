@@ -92,7 +92,7 @@ module lade_model_core (
 
     while ($fscanf(fd, " %s", key) == 1) begin
       index = -1;
-      for (int k = 0; k < 10; k++) if (key == scalar_name(k)) index = k;
+      for (int k = 0; k < SCALARS; k++) if (key == scalar_name(k)) index = k;
       if (index >= 0) begin
         if (seen[index]) fail({"repeated ", key});
         seen[index] = 1'b1;
@@ -149,7 +149,7 @@ module lade_model_core (
     end
     $fclose(fd);
 
-    for (int k = 0; k < 10; k++) if (!seen[k]) fail({"no ", scalar_name(k)});
+    for (int k = 0; k < SCALARS; k++) if (!seen[k]) fail({"no ", scalar_name(k)});
     // the final pair's state (init open, short asserted) where it was measured
     if (!final_seen) vos_final = vos_open;
     if (gm_count < 5) fail("fewer than 5 gm points");
