@@ -45,7 +45,7 @@ The tables below come from spec/table.md of the CI run of 2026-12-21 at commit c
 | Routing violations | 0 | 0 | | OpenROAD flow, sky130hd | met |
 | Setup and hold slack, 5% derate | at least 0 ns | 122.06 ns, 0.211 ns | ss_n40C_1v60, ff_n40C_1v95 | OpenROAD flow and OpenSTA | met |
 
-The conversion gain reads 12 to 14% low: each electrode level of the channel bench lasts about three of the preamplifier's closed-loop time constants (about 10 us by a fit to the bench's own output), and the settled gains are about 106, 86 and 129 Hz/uV. The residual misses at ss_cold because the two converter paths pull each other's phase by about three code steps there (row phase_lock, 140 to 299% of a step against 10%), so codes near the zero all count a difference of zero; without that pull the same samples meet the row. The calibration time is what the final pair in use costs: a 1 s wait after init opens and two 100 ms windows.
+The conversion gain reads 12 to 14% low: each electrode level of the channel bench lasts about three of the preamplifier's closed-loop time constants (about 10 us by a fit to the bench's own output), and the settled gains are about 106, 86 and 129 Hz/uV. The residual misses at ss_cold because the two converter paths pull each other's phase by about three code steps there (row phase_lock, 140 to 299% of a step against 10%), so codes near the zero all count a difference of zero; without that pull the same samples meet the row. The calibration time is what the final pair in use costs: a 1 s wait after init opens and two 100 ms windows. The nonlinearity figure is the model's, whose preamplifier is a linear gain at its 10 Hz value, so it leaves out the preamplifier's own compression as its output swings below vref. On transistors the whole channel misses the stretch row's 0.25% at tt and ss_cold; no bench of the project measures the channel's nonlinearity on transistors.
 
 Other rows that miss, all listed in signoff/pending: phase_lock (above), init_diff (0.739 mV against 0.2 at ff_hot, ff_hot sample 9) and gm_tail_floor (8.31 U_t against 10.3 at ss_cold). Every other row of the configuration is met; the drawn core's own configuration gave a gain of 39.951 to 40.022 dB, a high-pass corner of 0.358 to 0.781 Hz and 2.531 uVrms of noise at most on its extracted netlist.
 

@@ -88,6 +88,8 @@ The table is spec/table.md of the CI run of 2026-12-21 at commit c6d86a6 (`bash 
 | Phase pull that the offset bench's model takes at this corner (benches/phase_pull.inc) less the lock half-width measured here; the model's residual is not optimistic while it is not negative | at least 0 | 0.073884 | kHz | tt | 0.073884 | 0.085158 | met on the schematic |
 | Preamplifier output at 10 Hz with init open and short asserted, the electrode carrying a 4 mV, 10 Hz sine | at most 0.1 | 0.00059338 | mV | ss_cold | 2.02e-05 | 0.00059338 | met on the schematic |
 
+The nonlinearity row is judged on the model. The model's preamplifier is a linear gain at its 10 Hz value, so the nonlinearity figure leaves out the preamplifier's own compression as its output swings below vref. On transistors the whole channel misses the stretch row's 0.25% at tt and ss_cold; no bench of the project measures the channel's nonlinearity on transistors.
+
 The drawn preamplifier core has its own configuration, signoff/lade_preamp.toml. Its rows run the core alone, fed from bench currents and loaded by a capacitor in place of the transconductor, on the netlist extracted from the layout (same CI run, unchanged from the run before):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -181,5 +183,5 @@ The preamplifier core (OTA, pseudo-resistor with its replicas and level shifts, 
 - The channel benches run without mismatch. Mismatch enters through the offset bench, which runs the blocks one part at a time, each with its own draw of the bias tree.
 - ngspice devices are silent in transient, so the channel benches contain no noise. The noise figure comes from .noise of the preamplifier with the transconductor and the DAC behind it. The converter adds quantisation noise, which the counting shapes to first order, and that is not part of the figure.
 - The preamplifier's rows in the channel configuration are simulated on the netlist extracted from its layout, with Magic's capacitances and no wire resistance. The other blocks are schematics with estimated wire loads.
-- The residual after calibration is a model figure. The model takes each sample's block figures and its noise spectrum from transistor runs, but its phase pull between the converter paths is an Adler term of the corner's measured half-width (the phase scan), the same for every sample, and its reset kick on the preamplifier output is not measured and stands at zero. The model's count-difference rate agrees with the transistors' back end within 1% of full scale away from zero input (row model).
+- The residual after calibration is a model figure. The model takes each sample's block figures and its noise spectrum from transistor runs, but its phase pull between the converter paths is an Adler term of the corner's measured half-width (the phase scan), the same for every sample, and its reset kick on the preamplifier output is not measured and stands at zero. The model's count-difference rate agrees with the transistors' back end within 1% of full scale away from zero input (row model). The model's preamplifier is its 10 Hz gain, and the model row compares the model with the back end alone, so the preamplifier's large-signal gain is not compared with the transistors.
 - During the final pair the element's out-side gate is still held on by short, so the output carries about half the init difference it carries in use. The offset bench measures that state and the model holds it through the final pair; the release of the out-side gate with init is not made.
